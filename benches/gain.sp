@@ -1,0 +1,70 @@
+embvga gain bench
+* -----------------------------------------------------------------------------
+* gain.sp    gain of every code at 100 kHz
+* -----------------------------------------------------------------------------
+* Codes are set by altering the select sources inside one loaded circuit,
+* never by reset, so a mismatch sample stays one chip for all eleven codes.
+
+.include "spice/vga_core.spice"
+.include "spice/vga_channel.spice"
+
+* supplies and references
+vdd   vdd   0     {vdd}
+.include "benches/fixture/references.sp"
+
+* 50 ohm source at the input common mode
+vsrc  src   0     dc 0.50 ac 1
+rsrc  src   in    50
+
+* select drivers, code 0 to start
+vsel0  sel0  0 {vdd}
+vsel1  sel1  0 0
+vsel2  sel2  0 0
+vsel3  sel3  0 0
+vsel4  sel4  0 0
+vsel5  sel5  0 0
+vsel6  sel6  0 0
+vsel7  sel7  0 0
+vsel8  sel8  0 0
+vsel9  sel9  0 0
+vsel10 sel10 0 0
+
+xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel
+
+.control
+set num_threads=1
+let high = @vdd[dc]
+let gains = vector(12)
+let code = 0
+dowhile code < 11
+  if code > 0
+    alter vsel{$&code} dc = $&high
+    let previous = code - 1
+    alter vsel{$&previous} dc = 0
+  end
+  ac lin 1 100k 100k
+  let gains[code] = db(v(out)/v(in))
+  destroy
+  let code = code + 1
+end
+
+* code 0 again, to show the sample did not change
+alter vsel10 dc = 0
+alter vsel0 dc = $&high
+ac lin 1 100k 100k
+let gains[11] = db(v(out)/v(in))
+
+let code = 1
+dowhile code < 11
+  let step = gains[code] - gains[code - 1]
+  echo "step_db = $&step"
+  let code = code + 1
+end
+let full = gains[10]
+let first = gains[0]
+let again = gains[11]
+echo "full_scale_db = $&full"
+echo "code0_db = $&first"
+echo "code0_again_db = $&again"
+.endc
+.end
