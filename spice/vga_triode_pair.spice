@@ -45,12 +45,16 @@ xcf2  o2   s2   sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 * -----------------------------------------------------------------------------
 * One 2 kohm unit throughout: Ri is two in parallel, Rf three in series,
 * so Rf/Ri = 6 with heads and bodies tracking.
+* R4 carries xr4d to balance the 100 ohm that vocm arrives through. Without it
+* the common-mode signal at A3's inputs leaks through the unequal ratios and
+* moved the first gain step by 0.14 dB.
 
 xr3a  o1   dn   vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr3b  o1   dn   vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr4a  dn   n4a  vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr4b  n4a  n4b  vss  sky130_fd_pr__res_high_po  w=5.73 l=34
-xr4c  n4b  out  vss  sky130_fd_pr__res_high_po  w=5.73 l=34
+xr4c  n4b  n4c  vss  sky130_fd_pr__res_high_po  w=5.73 l=34
+xr4d  n4c  out  vss  sky130_fd_pr__res_high_po  w=5.73 l=0.5           $ 100 ohm, the source resistance of vocm
 xr5a  o2   dp   vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr5b  o2   dp   vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr6a  dp   n6a  vss  sky130_fd_pr__res_high_po  w=5.73 l=34

@@ -1,0 +1,54 @@
+# ---------------------------------------------------------------------------
+# Makefile    embvga build and check targets
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+BUILD    := build
+
+.DELETE_ON_ERROR:
+.PHONY: all logic logic_gates rtl clean
+
+all: logic rtl
+
+# ---------------------------------------------------------------------------
+# Gain register
+# ---------------------------------------------------------------------------
+
+GAIN_REG_DIR   := $(BUILD)/gain_reg
+GAIN_REG_KIT   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+GAIN_REG_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+GAIN_REG_PORTS := clk rst_n strobe code0 code1 code2 code3 \
+                  sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
+
+# Logic simulation
+logic: rtl/gain_reg.sv tb/gain_reg_tb.sv
+	@mkdir -p $(GAIN_REG_DIR)
+	iverilog -g2012 -o $(GAIN_REG_DIR)/gain_reg_tb.vvp rtl/gain_reg.sv tb/gain_reg_tb.sv
+	cd $(GAIN_REG_DIR) && vvp -n gain_reg_tb.vvp
+
+# Same testbench on the gate netlist, with unit cell delays
+logic_gates: $(GAIN_REG_DIR)/gain_reg.v tb/gain_reg_tb.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(GAIN_REG_DIR)/gain_reg_gates_tb.vvp \
+	  $(GAIN_REG_CELLS)/primitives.v $(GAIN_REG_CELLS)/sky130_fd_sc_hd.v \
+	  $(GAIN_REG_DIR)/gain_reg.v tb/gain_reg_tb.sv
+	cd $(GAIN_REG_DIR) && vvp -n gain_reg_gates_tb.vvp
+
+# Synthesis and transistor netlist
+rtl: $(GAIN_REG_DIR)/gain_reg.spice
+
+$(GAIN_REG_DIR)/gain_reg.v: rtl/gain_reg.sv scripts/synth_gain_reg.tcl
+	@mkdir -p $(GAIN_REG_DIR)
+	TMPDIR=/tmp PDK_ROOT=$(PDK_ROOT) OUT_DIR=$(GAIN_REG_DIR) \
+	  yosys -q -l $(GAIN_REG_DIR)/yosys.log -c scripts/synth_gain_reg.tcl
+
+$(GAIN_REG_DIR)/gain_reg.spice: $(GAIN_REG_DIR)/gain_reg.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py $< $@ --kit $(GAIN_REG_KIT) \
+	  --top gain_reg --ports "$(GAIN_REG_PORTS)"
+
+# ---------------------------------------------------------------------------
+# Housekeeping
+# ---------------------------------------------------------------------------
+
+clean:
+	rm -rf $(BUILD)/gain_reg
