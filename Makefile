@@ -7,7 +7,7 @@ PYTHON   ?= python3
 BUILD    := build
 
 .DELETE_ON_ERROR:
-.PHONY: all logic logic_gates rtl clean
+.PHONY: all logic logic_gates rtl test check typical clean
 
 all: logic rtl
 
@@ -45,6 +45,24 @@ $(GAIN_REG_DIR)/gain_reg.v: rtl/gain_reg.sv scripts/synth_gain_reg.tcl
 $(GAIN_REG_DIR)/gain_reg.spice: $(GAIN_REG_DIR)/gain_reg.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py $< $@ --kit $(GAIN_REG_KIT) \
 	  --top gain_reg --ports "$(GAIN_REG_PORTS)"
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/embvga.toml
+BENCHES := gain noise thd ac stability offset settle startup channel
+
+# measurement tests, then every check of the sign-off configuration
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+check: test
+
+# each bench of the channel once at the typical corner
+typical: rtl
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt | head -1; done
 
 # ---------------------------------------------------------------------------
 # Housekeeping

@@ -210,8 +210,8 @@ module gain_reg_tb;
       $display("gain_reg_tb: only %0d checks ran", checks);
       $fatal(1);
     end
-    $display("logic.checks = %0d", checks);
-    $display("logic.failures = %0d", failures);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
     $finish;
   end
 

@@ -1,0 +1,91 @@
+=============================
+embvga design review findings
+=============================
+
+1 Findings
+==========
+
+The plan was reviewed before design by reviewers who had no part in it, and
+again in a second reading of the plan and the specification. Each finding
+below is kept with its failing case, its severity, the fix that the design
+carries, and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Single-ended cell at code 10, 100 mV peak, 1 MHz: mobility degradation
+       and the square term of the input current through the 50 ohm source
+       add to a THD of 1.2 to 1.8 %.
+     - Blocks thd
+     - Balanced source drive: A4 drives the references of A1 and A2 with
+       vcm - v, so the mid-channel potential of M1 and M2 stays fixed.
+     - thd bench at every corner (prints HD2, HD3, THD). One run from a 0 ohm
+       source is kept in design_notes.md.
+   * - DR2
+     - ss_cold is the high-gain corner (mobility at -40 C, resistors high),
+       so A3 must swing to within 0.15 V of a 1.62 V supply.
+     - Blocks thd
+     - Full scale targets +11.5 dB at typical, vocm is 0.80 V, every op-amp
+       output is linear within 0.15 V of either rail, and ff_hot is the fast
+       corner.
+     - thd bench at ss_cold, printing the extremes of out, o1 and o2 and the
+       Vsd of A3's tail.
+   * - DR3
+     - R1/R2 mismatch was left out of the step budget. A 1.41 um resistor
+       gives 2.8 mV on Vc against a 1.6 mV total.
+     - Blocks gain_step
+     - Matching table of architecture section 3. R1 and R2 are four 5.73 um
+       units each, to be interdigitated, and the string is built of one unit.
+     - gain bench, 30 fixed-seed samples at every corner.
+   * - DR4
+     - Codes set with alterparam and reset could redraw mismatch, so that each
+       code is a different chip.
+     - Checked, not a fault under signoff
+     - The gain bench alters the select sources inside one loaded circuit and
+       never resets.
+     - gain bench prints code 0 again after code 10 (code0_db and
+       code0_again_db).
+   * - DR5
+     - Noise budget used the wrong Vt and left out A3's resistors, putting
+       ss_hot at 33.6 to 34.5 nV/rtHz before extraction.
+     - Risks noise
+     - Balanced drive halves the share behind M1 and M2. The op-amps target
+       3 nV/rtHz, and Ri is about 1 kohm.
+     - noise bench at every corner, with each block's share from ngspice's
+       per-device noise (share_* figures).
+   * - DR6
+     - A register without a clamp before the decoder selects no tap for code
+       12, and a settle figure taken against the run's own final level reads
+       0 dB.
+     - Risks settling, logic_bench
+     - Clamp before decoding, overlap of onehot(current) and onehot(new), and
+       a settle bench that compares each reading with the static gain of the
+       same code measured earlier in the run.
+     - settle bench at every corner (codes 13 and 15, held strobe, reset
+       mid-run). The logic bench with the clamp removed is listed in
+       signoff/pending.
+   * - R2-1
+     - sel[4] and sel[5] crossed between gain_reg and vga_channel pass every
+       row: the gain bench drives the channel's selects directly and the
+       settle bench compares each code with itself.
+     - Risks gain_step at the top level
+     - The settle bench reads the static gain of all eleven codes through the
+       register and prints each step (settle.step_db), held to 1.6 to 2.4 dB
+       by the row settle_step of signoff/embvga.toml.
+     - settle bench at every corner.
+   * - R2-2
+     - The channel loads the 50 ohm source with about 350 ohm, so a 100 mV
+       source leaves 88 mV at the pin and HD3 reads about 0.96 % for a true
+       1.25 %.
+     - Risks thd
+     - The 100 mV peak is defined at pin in. A small-signal run sets the
+       source amplitude for 100.5 mV at the pin at each corner.
+     - thd bench. Its post script fails the run when the fundamental at the
+       pin is below 100 mV, and prints pin_pk_mv.

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# settle_deck.py    writes the settle bench deck
+# -----------------------------------------------------------------------------
+"""Writes benches/settle.sp, whose stimulus and measures follow one timeline.
+
+Usage: python3 scripts/settle_deck.py > benches/settle.sp
+"""
+
+PERIOD = 200e-9          # 5 MHz, the slowest clock
+FIRST_EDGE = 100e-9      # rising edges at FIRST_EDGE + k * PERIOD
+RESET_RELEASE = 150e-9
+DELTA = 0.05             # DC input step about the common mode, each sign
+RAMP = 1e-9              # logic edges
+INPUT_RAMP = 5e-9
+
+# (new code, input sign, codes loaded on consecutive edges, kind)
+CHANGES = (
+    (10, +1, (10,), "0 to 10"),
+    (0, -1, (0,), "10 to 0"),
+    (4, +1, (4,), "0 to 4"),
+    (6, -1, (6,), "4 to 6, mid-string"),
+    (10, +1, (13,), "6 to 13, clamped"),
+    (0, -1, (0,), "13 to 0"),
+    (10, +1, (15,), "0 to 15, clamped"),
+    (7, -1, (3, 8, 7), "strobe held three edges"),
+)
+
+
+def edge(index):
+    return FIRST_EDGE + index * PERIOD
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.1f}n"
+
+
+class Pwl:
+    """A piecewise-linear source that steps between levels with a fixed ramp."""
+
+    def __init__(self, level, ramp=RAMP):
+        self.points = [(0.0, level)]
+        self.ramp = ramp
+
+    def set(self, time, level):
+        if level == self.points[-1][1]:
+            return
+        if time <= self.points[-1][0]:
+            raise ValueError(f"a step at {time} s does not follow the one at {self.points[-1][0]} s")
+        self.points += [(time, self.points[-1][1]), (time + self.ramp, level)]
+
+    def text(self, high):
+        words = []
+        for time, level in self.points:
+            value = high if level == "high" else "0" if level == "low" else f"{level:.4f}"
+            words.append(f"{ns(time)} {value}")
+        lines, line = [], []
+        for word in words:
+            line.append(word)
+            if len(line) == 6:
+                lines.append(" ".join(line))
+                line = []
+        if line:
+            lines.append(" ".join(line))
+        return "pwl(" + "\n+     ".join(lines) + ")"
+
+
+def timeline():
+    strobe = Pwl("low")
+    code = [Pwl("low") for _ in range(4)]
+    reset = Pwl("low")
+    source = Pwl(0.5 + DELTA, INPUT_RAMP)
+    reset.set(RESET_RELEASE, "high")
+    measures = []
+
+    def load(index, values):
+        start = edge(index) - PERIOD / 2
+        strobe.set(start, "high")
+        for offset, value in enumerate(values):
+            for bit in range(4):
+                code[bit].set(start + offset * PERIOD, "high" if value >> bit & 1 else "low")
+        strobe.set(start + len(values) * PERIOD, "low")
+
+    # static levels of every code, each sign
+    index = 2
+    for value in range(10, -1, -1):
+        load(index, (value,))
+        at = edge(index)
+        measures.append((f"plus{value}", at + 1.2e-6, at + 1.4e-6))
+        source.set(at + 1.4e-6, 0.5 - DELTA)
+        measures.append((f"minus{value}", at + 2.0e-6, at + 2.2e-6))
+        source.set(at + 2.2e-6, 0.5 + DELTA)
+        index += 12
+    index += 4
+
+    # code changes, read over the 100 ns before 1 us
+    changes = []
+    for number, (final, sign, loads, kind) in enumerate(CHANGES):
+        source.set(edge(index) - 0.6e-6, 0.5 + sign * DELTA)
+        load(index, loads)
+        last = edge(index + len(loads) - 1)
+        measures.append((f"change{number}", last + 0.9e-6, last + 1.0e-6))
+        changes.append((number, final, sign, kind))
+        index += len(loads) - 1 + 8
+
+    # reset asserted between edges
+    number = len(CHANGES)
+    source.set(edge(index) - 0.6e-6, 0.5 + DELTA)
+    asserted = edge(index) + PERIOD / 4
+    reset.set(asserted, "low")
+    reset.set(asserted + PERIOD / 2, "high")
+    measures.append((f"change{number}", asserted + 0.9e-6, asserted + 1.0e-6))
+    changes.append((number, 0, +1, "reset mid-run, 7 to 0"))
+    stop = asserted + 1.2e-6
+    return strobe, code, reset, source, measures, changes, stop
+
+
+def deck():
+    strobe, code, reset, source, measures, changes, stop = timeline()
+    out = []
+    write = out.append
+    write("embvga settle bench")
+    write("* " + "-" * 77)
+    write("* settle.sp    gain settling after code changes through the register")
+    write("* " + "-" * 77)
+    write("* Written by scripts/settle_deck.py. Edit the script, not this file.")
+    write("*")
+    write("* The static level of every code is read first, at a DC input of each sign,")
+    write("* then each change is read over the 100 ns before 1 us and compared with the")
+    write("* static level of the same code and sign, about that code's own midpoint so")
+    write("* that offset cancels. The static levels also give the gain steps through the")
+    write("* register, which a crossed select wire would break.")
+    write("")
+    for name in ("vga_core", "vga_channel", "embvga"):
+        write(f'.include "spice/{name}.spice"')
+    write('.include "build/gain_reg/gain_reg.spice"')
+    write("")
+    write("vdd   vdd   0     {vdd}")
+    write('.include "benches/fixture/references.sp"')
+    write("")
+    write("* clock, 5 MHz")
+    write(f"vclk  clks  0     pulse(0 {{vdd}} {ns(FIRST_EDGE - RAMP / 2)} 1n 1n 99n 200n)")
+    write("rclk  clks  clk   100")
+    write("")
+    write("* logic inputs through 100 ohm")
+    write(f"vrst  rsts  0     {reset.text('{vdd}')}")
+    write("rrst  rsts  rst_n 100")
+    write(f"vstb  stbs  0     {strobe.text('{vdd}')}")
+    write("rstb  stbs  strobe 100")
+    for bit in range(4):
+        write(f"vc{bit}   c{bit}s   0     {code[bit].text('{vdd}')}")
+        write(f"rc{bit}   c{bit}s   code{bit} 100")
+    write("")
+    write("* DC input of each sign, 50 ohm source")
+    write(f"vsrc  src   0     {source.text('')}")
+    write("rsrc  src   in    50")
+    write("")
+    write("xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga")
+    write("")
+    write(".control")
+    write("set num_threads=1")
+    write("save v(out)")
+    write(f"tran 1n {ns(stop)} 0 1n")
+    write("")
+    write("* static and change levels")
+    for name, start, end in measures:
+        write(f"meas tran {name} avg v(out) from={ns(start)} to={ns(end)}")
+    write("")
+    write("* gain steps through the register")
+    write("let previous = plus0 - minus0")
+    for value in range(1, 11):
+        write(f"let swing = plus{value} - minus{value}")
+        write("let step = 20 * log10(swing / previous)")
+        write('echo "step_db = $&step"')
+        write("let previous = swing")
+    write("")
+    write("* error 1 us after each change")
+    for number, final, sign, kind in changes:
+        level = f"plus{final}" if sign > 0 else f"minus{final}"
+        write(f"* {kind}")
+        write(f"let middle = (plus{final} + minus{final}) / 2")
+        write(f"let error = abs(20 * log10((change{number} - middle) / ({level} - middle)))")
+        write('echo "error_db = $&error"')
+    write(".endc")
+    write(".end")
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    print(deck(), end="")
