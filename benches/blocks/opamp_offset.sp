@@ -1,0 +1,40 @@
+opamp_offset
+* -----------------------------------------------------------------------------
+* opamp_offset.sp    input offset, follower and A3 placement
+* -----------------------------------------------------------------------------
+* DC levels come from the end of a short transient, because a failed
+* operating point would pass silently into a transient one.
+
+.include "spice/vga_opamp.spice"
+.option num_threads=1
+
+vdd    vdd    0      {vdd}
+vcm    vcm    0      0.5
+vocm   vocm   0      0.8
+ibf    vdd    ibf    10u
+ib3    vdd    ib3    10u
+
+* follower at the transimpedance common mode
+xf     vcm    outf   outf   ibf    vdd    0      vga_opamp
+cf     outf   0      3p
+
+* A3 with both inputs at 0.5 V, Ri 1 kohm, Rf 7 kohm, 2 pF || 10 kohm
+xa3    p3     n3     out3   ib3    vdd    0      vga_opamp
+xri3n  vcm    n3     0      sky130_fd_pr__res_high_po  w=5.73 l=16.35
+xrf3n  out3   n3     0      sky130_fd_pr__res_high_po  w=5.73 l=122
+xri3p  vcm    p3     0      sky130_fd_pr__res_high_po  w=5.73 l=16.35
+xrf3p  vocm   p3     0      sky130_fd_pr__res_high_po  w=5.73 l=122
+xrl3   out3   0      0      sky130_fd_pr__res_high_po  w=1.41 l=42.2
+cl3    out3   0      2p
+
+.control
+tran 10n 4u
+meas tran follower_v find v(outf) at=4u
+meas tran a3_v find v(out3) at=4u
+let offset_mv = (follower_v - 0.5)*1000
+let a3_output_mv = (a3_v - 0.8)*1000
+let a3_input_mv = a3_output_mv/8
+print offset_mv a3_output_mv a3_input_mv
+.endc
+
+.end
