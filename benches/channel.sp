@@ -35,6 +35,9 @@ xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0
 set num_threads=1
 save v(in) v(out) v(vdd) v(vcm) v(vocm) v(vg_lo) v(vg_hi) v(clk) v(rst_n) v(strobe) v(code1) v(code3)
 + i(vdd) i(vcm) i(vocm) i(vglo) i(vghi) i(vclk) i(vrst) i(vstb) i(vc1) i(vc3)
+* The kit's flip-flops missed clock edges under trap with the default
+* truncation tolerance, so gear with trtol=1 is used.
+option method=gear trtol=1
 tran 2n 12u 0 2n
 
 * power into every supply, reference and logic pin

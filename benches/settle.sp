@@ -81,6 +81,9 @@ xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0
 
 .control
 set num_threads=1
+* The kit's flip-flops missed clock edges under trap with the default
+* truncation tolerance, so gear with trtol=1 is used.
+option method=gear trtol=1
 save v(out)
 tran 1n 42150.0n 0 1n
 

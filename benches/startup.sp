@@ -31,6 +31,9 @@ xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0
 .control
 set num_threads=1
 save @m.xdut.xchan.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id] v(out)
+* The kit's flip-flops missed clock edges under trap with the default
+* truncation tolerance, so gear with trtol=1 is used.
+option method=gear trtol=1
 tran 20n 40u uic
 let iref = @m.xdut.xchan.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran final avg iref from=38u to=40u

@@ -9,17 +9,18 @@
 * -----------------------------------------------------------------------------
 * Four fingers each, for a common-centroid ABBA/BAAB array. Every finger is
 * its own instance so that each draws its own mismatch.
-* W/L = 4.8 in all gives K' = 1.37 mA/V2 and R*G1 = 0.65 at code 10.
-* W*L = 120 um2 per device gives sigma(Vt) = 0.5 mV.
+* W/L = 5.2 in all gives K' = 1.48 mA/V2 and R*G1 = 0.7 at code 10, for
+* +11.5 dB at typical with the op-amps in place.
+* W*L = 130 um2 per device gives sigma(Vt) = 0.48 mV.
 
-xm1a  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6  l=5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1b  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6  l=5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1c  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6  l=5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm1d  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6  l=5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2a  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6  l=5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2b  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6  l=5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2c  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6  l=5  ad=1.74 as=1.74 pd=12.58 ps=12.58
-xm2d  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6  l=5  ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm1a  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6.5 l=5 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xm1b  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6.5 l=5 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xm1c  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6.5 l=5 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xm1d  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6.5 l=5 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xm2a  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6.5 l=5 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xm2b  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6.5 l=5 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xm2c  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6.5 l=5 ad=1.89 as=1.89 pd=13.58 ps=13.58
+xm2d  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6.5 l=5 ad=1.89 as=1.89 pd=13.58 ps=13.58
 
 * -----------------------------------------------------------------------------
 * Transimpedance resistors R1, R2 with Cf

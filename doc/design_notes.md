@@ -63,5 +63,66 @@ ff_hot under both trap and gear, with no fault in the circuit. The block
 bench register_tran uses gear with a 0.2 ns limit, which matches trap at
 0.1 ns.
 
+In the channel benches the register also missed loads: at ff_hot the settle
+bench read every code from 0 to 6 at one gain (settle, ff_hot, with trap and
+a 1 ns limit). The block deck passed at ff_hot with a 2 ns limit under gear,
+and under trap with trtol=1, but failed under trap with the default trtol=7.
+Every bench that contains the register now runs gear with trtol=1, which
+keeps a 1 ns limit affordable, and the settle bench then read monotonic
+steps at ff_hot.
+
 **An echo of an indexed vector fails in ngspice.** Each element is copied
 into a scalar with let before it is printed.
+
+## 5 Op-amp
+
+**The pair could not reach 3.5 mS at 160 uA.** The gm/Id of pfet_01v8_lvt
+tops out near 16 /V, and the pair alone gave 3.0 nV/rtHz at that current.
+The pair runs at about 275 uA a side, and the output stage was cut to about
+290 uA to keep the op-amp under 0.9 mA (opamp_noise, opamp_supply, tt).
+
+**An undegenerated NMOS mirror gave 5.2 nV/rtHz.** The kit's NMOS thermal
+noise is about 1.9 times 4kT*gm. The mirror is now wide, in weak inversion,
+with 400 ohm of poly under each side, which sets most of its noise and
+matching.
+
+**A floating-pair class-AB control injected its bias noise.** Its two bias
+stacks added about 5 nV/rtHz at the high-impedance node. The PMOS output
+gate is now coupled from the NMOS gate by a 2 pF MIM capacitor and needs no
+bias stack.
+
+**The tail multiplied the bias chain's noise by 110.** A 300 kohm and 5 pF
+filter on the tail gate fixed it. The resistor alone added 1.7 nV/rtHz
+until the capacitor went in.
+
+**A folded-cascode first stage had negative phase margin.** Its folding node
+pole sat near 60 MHz against the large pair's drain capacitance, so the
+fold was dropped.
+
+**An off PMOS as pseudo-resistor turned the output stage off.** Junction
+leakage pulled the PMOS gate to 1.66 V. A long triode pfet_01v8_lvt with its
+gate at vss holds it at 0.5 to 3 Mohm. The pfet_01v8 version reached
+59 Mohm at ss_cold, about 120 us of settling.
+
+**Input range at the corners.** At 0.40 V input, ff and 85 C, the pair's
+drains went into triode. The pair's bodies now sit on vdd and the mirror
+drops little. At 0.80 V input and ss_cold an L = 0.7 pair left 0.13 V on the
+tail, so the pair is now L = 0.6 with a wider tail.
+
+**The nulling resistor was too small.** At 300 ohm the follower had 57.6 deg
+and the A4 loop 54 deg at ss_hot with resistors low. It is 470 ohm.
+
+**The quiescent current rose with output level.** Channel-length modulation
+in the L = 0.35 output PMOS raised it to 366 uA at 0.5 V output. The replica
+was resized and two bias branches halved to 5 uA.
+
+**A1 distorted 2.4 % at ff_hot for a 0.35 V swing.** The NMOS gate cannot
+rise above about 0.85 V there. A wider, shorter output NMOS (34/0.18)
+brought it to 0.6 % (opamp_swing, ff_hot).
+
+**Low common-mode rejection moved the gain steps.** In the channel the
+inputs of A3 carry a common-mode signal about 30 times the wanted
+differential one at code 0. The first op-amp's rejection was near 46 dB
+(opamp_cmrr, tt), which moved the first gain step from 1.99 dB with an ideal
+A3 to 2.34 dB (gain bench, tt), and took THD to 7.8 % at ff_hot, where the
+differential signal is smallest (thd bench, ff_hot).

@@ -1,0 +1,104 @@
+# embvga
+
+embvga is the baseband variable-gain amplifier of one I or Q channel of a
+zero-IF sub-GHz receiver on SKY130. A 4-bit code latched by a SystemVerilog
+gain register selects one of 11 gains from -8 dB to +12 dB in 2 dB steps.
+
+## 1 Design
+
+The gain cell is the triode-MOSFET four-quadrant multiplier of S. Roy,
+T. K. Paul and R. R. Pal, "A New Method of Realization of Four-Quadrant
+Analog Multiplier using Operational Amplifiers and MOSFETs", section 2. The
+input drives the drains of two matched nfet_01v8_lvt devices, M1 and M2,
+whose sources sit at the virtual grounds of the transimpedance amplifiers A1
+and A2. M2's gate is at vg_lo (1.25 V) and M1's gate at a tap of a
+res_high_po string, vg_lo + Vc with Vc = 25 mV x 1.259^n. The difference
+amplifier A3 cancels the square term and the common current, so the gain is
+linear in Vc:
+
+    vout - vocm = 2 K' R (Rf/Ri) Vc (vin - vcm)
+
+A4 drives the references of A1 and A2 with vcm - v, so the sources move by -v
+while the drains move by +v. The mid-channel potential of M1 and M2 then
+stays fixed, which removes the square term and the mobility residual at
+their source. All four amplifiers are one two-stage Miller op-amp with a
+pfet_01v8_lvt input pair, biased from a constant-gm reference with start-up.
+
+```
+   vg_hi 1.50 V                           clk strobe code[3:0] rst_n
+     |                                            |
+ [tap string + TGs] <-------- sel[10:0] ------ [gain_reg]
+     | vgc = VG+Vc
+     +-- M1 --(s1)--[A1, R]--o1--+
+ in -+                            [A3, Ri, Rf]--- out (2 pF || 10 k to vss)
+(50R)+-- M2 --(s2)--[A2, R]--o2--+      |
+     |   | VG = vg_lo 1.25 V           vocm 0.80 V
+     +--[A4, Rinv x2]-- vcm - v --> + inputs of A1, A2
+ [bias: constant-gm + start-up] --> ib to A1..A4
+```
+
+The blocks below are each one hand-written SPICE subcircuit, except the
+register, which is synthesised to sky130_fd_sc_hd cells and simulated as
+transistors in the top level.
+
+| block | file |
+|---|---|
+| op-amp, A1 to A4 | spice/vga_opamp.spice |
+| triode pair and its resistors | spice/vga_triode_pair.spice |
+| tap string and switches | spice/vga_tap_string.spice |
+| constant-gm bias | spice/vga_bias.spice |
+| core (pair, A1, A2) | spice/vga_core.spice |
+| analog channel | spice/vga_channel.spice |
+| top with the register | spice/embvga.spice |
+| gain register | rtl/gain_reg.sv |
+
+The pins of the top level are listed below.
+
+| pin | type | level |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 V |
+| in | analog input | common mode 0.50 V, from 50 ohm |
+| out | analog output | common mode vocm, into 2 pF in parallel with 10 kohm |
+| vcm | reference | 0.50 V, no DC current |
+| vocm | reference | 0.80 V |
+| vg_lo, vg_hi | reference | 1.25 V and 1.50 V, string current about 16 uA |
+| clk | digital input | 5 to 50 MHz |
+| rst_n | digital input | asynchronous, active low, resets to code 0 |
+| strobe, code[3:0] | digital input | sampled on the rising clk edge |
+
+## 2 Results
+
+RESULTS
+
+## 3 Use
+
+The project needs the `signoff` command, the project's tested sign-off tool,
+with ngspice, Yosys and Icarus Verilog on the PATH and the SKY130 PDK under
+PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands in signoff/pending, which
+lists every row not yet met and every part not yet built.
+
+Each bench of the channel, once at the typical corner, with its figures:
+
+    make typical
+
+The tests, which are what CI runs after building the register from source:
+
+    make test
+
+`make test` runs the measurement tests with pytest and then
+`signoff run signoff/embvga.toml`. The Python measurements need numpy; CI
+installs numpy, scipy and pytest in a virtual environment.
+
+## 4 Layout of the project
+
+| folder | contents |
+|---|---|
+| spice/ | the circuits |
+| rtl/, tb/ | the gain register and its self-checking testbench |
+| benches/ | ngspice decks of every bench, and benches/blocks/ for block design |
+| embvga/ | measurements run after the benches (THD, gain, noise shares) |
+| scripts/ | synthesis, netlist writer and the settle deck generator |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | measurement tests, planted faults |
+| doc/ | design review and design notes |
