@@ -7,6 +7,7 @@ opamp_loop
 * network both stay in. T = (Tv*Ti - 1)/(Tv + Ti + 2).
 
 .include "spice/vga_opamp.spice"
+.include "spice/vga_bias.spice"
 .option num_threads=1
 
 * supply, references and bias currents
@@ -18,13 +19,9 @@ vinput input0 0      0.5
 rsrc   input0 input  50
 vcode0 gcode0 0      1.275
 vcode9 gcode9 0      1.5
-ibf    vdd    ibf    10u
-ib3    vdd    ib3    10u
-ib1a   vdd    ib1a   10u
-ib1b   vdd    ib1b   10u
-ib4    vdd    ib4    10u
-ibda   vdd    ibda   10u
-ibdb   vdd    ibdb   10u
+xbias1 ibf    ib3    ib1a   ib1b   vdd    0      vga_bias
+xbias2 ib4    ibda   ibdb   ibx    vdd    0      vga_bias
+xlibx  ibx    ibx    0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * -----------------------------------------------------------------------------
 * Unity follower into 3 pF

@@ -6,13 +6,15 @@ opamp_offset
 * operating point would pass silently into a transient one.
 
 .include "spice/vga_opamp.spice"
+.include "spice/vga_bias.spice"
 .option num_threads=1
 
 vdd    vdd    0      {vdd}
 vcm    vcm    0      0.5
 vocm   vocm   0      0.8
-ibf    vdd    ibf    10u
-ib3    vdd    ib3    10u
+xbias  ibf    ib3    ibx3   ibx4   vdd    0      vga_bias
+xlibx3 ibx3   ibx3   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlibx4 ibx4   ibx4   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * follower at the transimpedance common mode
 xf     vcm    outf   outf   ibf    vdd    0      vga_opamp

@@ -8,13 +8,15 @@ opamp_range
 * saturation.
 
 .include "spice/vga_opamp.spice"
+.include "spice/vga_bias.spice"
 .option num_threads=1
 
 vdd    vdd    0      {vdd}
 vlow   low    0      0.40
 vhigh  high   0      0.80
-iblo   vdd    iblo   10u
-ibhi   vdd    ibhi   10u
+xbias  iblo   ibhi   ibx3   ibx4   vdd    0      vga_bias
+xlibx3 ibx3   ibx3   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlibx4 ibx4   ibx4   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xlo    low    outlo  outlo  iblo   vdd    0      vga_opamp
 clo    outlo  0      3p

@@ -9,14 +9,16 @@ opamp_swing
 * uniform grid with the repeated end point dropped.
 
 .include "spice/vga_opamp.spice"
+.include "spice/vga_bias.spice"
 .option num_threads=1
 
 vdd    vdd    0      {vdd}
 vocm   vocm   0      0.8
 vvg3   vg3    0      0.55
 vcm    vcm    0      0.5
-ib3    vdd    ib3    10u
-ib1    vdd    ib1    10u
+xbias  ib3    ib1    ibx3   ibx4   vdd    0      vga_bias
+xlibx3 ibx3   ibx3   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlibx4 ibx4   ibx4   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * A3, differential drive of 85.7 mV peak at o2 - o1
 vo1    o1     0      sin(0.5 -0.042857 1meg)
