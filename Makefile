@@ -70,3 +70,13 @@ typical: rtl
 
 clean:
 	rm -rf $(BUILD)/gain_reg
+
+# ---------------------------------------------------------------------------
+# Place and route
+# ---------------------------------------------------------------------------
+
+.PHONY: flow
+
+# gain register through ORFS, with routed slacks and DRC count
+flow:
+	PDK_ROOT=$(PDK_ROOT) bash flow/run.sh

@@ -13,6 +13,8 @@ reports=$work/reports/$design
 logs=$work/logs/$design
 
 export TMPDIR=/tmp
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+: "${FLOW_HOME:?must name the ORFS flow folder}"
 orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk"
       WORK_HOME="$work" NUM_CORES=2)
 
@@ -67,7 +69,7 @@ worst() {
     awk -v value="$value" 'BEGIN { exit !(value > -1e6 && value < 1e6) }' \
       || fail "$kind slack out of range: $value"
   done
-  sort -g <<< "${values// /$'\n'}" | head -n 1
+  printf '%s\n' $values | sort -g | head -n 1 | xargs printf '%.4f'
 }
 
 setup=$(worst setup)

@@ -126,3 +126,49 @@ differential one at code 0. The first op-amp's rejection was near 46 dB
 (opamp_cmrr, tt), which moved the first gain step from 1.99 dB with an ideal
 A3 to 2.34 dB (gain bench, tt), and took THD to 7.8 % at ff_hot, where the
 differential signal is smallest (thd bench, ff_hot).
+
+## 6 Rows still missed, and the attempts on them
+
+Five rows are missed on the schematic and stand in signoff/pending: gain_step,
+thd, settling, channel_span and the project's settle_step. The figures below
+come from one `signoff run signoff/embvga.toml` of the schematic with the
+first-cut op-amp.
+
+| row | worst figure | where |
+|---|---|---|
+| gain_step | 2.58 dB | tt, sample 27 (2.33 dB without mismatch) |
+| thd | 8.16 % | ff_hot (1.33 % at ss_hot, 0.93 % at tt) |
+| settling | 4.26 dB | ss_cold (0.36 dB at tt) |
+| channel_span | 30.3 dB | ff_hot |
+| settle_step | 7.53 dB | ff_hot |
+
+**Cause.** The balanced drive puts the source swing of M1 and M2 on both
+transimpedance outputs, so A3's inputs carry a common-mode signal about 1.9
+times the channel input, some 30 times the wanted difference at code 0. A3
+must also sink the common-mode current through Rf, about 0.27 mA per volt of
+input. The first-cut op-amp has 46 to 50 dB of open-loop gain (40 dB under
+A3's load), so both turn into an input error of A3: opamp_cmrr reads -29 dB
+at tt and -21 dB at ff_hot where an ideal op-amp reads nothing. With an ideal
+op-amp in A3 alone the first step is 1.99 dB at tt, against 2.34 dB with the
+real one (gain bench, tt, A1, A2 and A4 real). At ff_hot, where the gain is
+lowest, the error nearly cancels the code 0 signal. The settling error has
+a related cause: the PMOS output gate is AC-coupled and restored through a
+0.5 to 3 Mohm device, so after a code change the output stages hand their
+changed DC current back to the NMOS over microseconds, and the low gain lets
+that handover reach the output.
+
+**Attempt 1.** The first-cut op-amp, with the results above.
+
+**Attempt 2.** PMOS cascodes on the pair drains, NMOS cascodes on the mirror,
+and a cascode bias taken from the tail. At tt the DC gain rose to 66.6 dB and
+opamp_cmrr to -40 dB, but at ff_hot the bias block's 15.4 uA puts 850 uA in
+the tail, the cascode falls into triode, and opamp_cmrr read -11 dB with
+33 deg of follower margin. It was not adopted. A class-A output (the PMOS
+gate tied to its replica) was also tried in the channel: opamp_cmrr was
+unchanged at -28 dB and THD rose to 10 to 170 % because the output could no
+longer source the 1 MHz load current, so it was not adopted either.
+
+**DR1, source resistance.** The thd bench from a 0 ohm source read 0.97 %
+at tt (HD2 0.80 %, HD3 0.53 %), 0.90 % at ss_cold and 8.4 % at ff_hot, against
+0.93 %, 0.92 % and 8.2 % from 50 ohm (thd bench, schematic). The source term
+is therefore small, and the distortion left is the op-amp's.
