@@ -69,8 +69,9 @@ carries, and the bench or run that covers it.
        a settle bench that compares each reading with the static gain of the
        same code measured earlier in the run.
      - settle bench at every corner (codes 13 and 15, held strobe, reset
-       mid-run). The logic bench with the clamp removed is listed in
-       signoff/pending.
+       mid-run). The planted fault register_no_clamp removes the clamp and
+       must fail logic_bench. A run of the settle bench with it is not
+       recorded yet.
    * - R2-1
      - sel[4] and sel[5] crossed between gain_reg and vga_channel pass every
        row: the gain bench drives the channel's selects directly and the

@@ -130,6 +130,7 @@ installs numpy, scipy and pytest in a virtual environment.
 | benches/ | ngspice decks of every bench, and benches/blocks/ for block design |
 | embvga/ | measurements run after the benches (THD, gain, noise shares) |
 | scripts/ | synthesis, netlist writer and the settle deck generator |
+| flow/ | the register's OpenROAD flow on sky130hd |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement tests, planted faults |
 | doc/ | design review and design notes |
