@@ -2,14 +2,12 @@
 # channel_post.py    gain figures of the channel bench
 # -----------------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from embvga.harmonics import MeasurementError, tone_gain
-from embvga.waveforms import WaveformError, read_wrdata
+from embvga.waveforms import read_wrdata, run_post
 
 FREQUENCY = 1e6
 CYCLES = 4
@@ -32,18 +30,15 @@ def gains(time, waves):
     return result
 
 
+def figures(time, waves):
+    """Gain at code 10, gain at code 0 and the span between them."""
+    result = gains(time, waves)
+    return {"gain_db": result[10], "code0_db": result[0], "span_db": result[10] - result[0]}
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        time, waves = read_wrdata(folder / "channel_wave.txt", ("in", "out"))
-        result = gains(time, waves)
-    except (WaveformError, MeasurementError) as error:
-        print(f"channel_post: {error}", file=sys.stderr)
-        return 1
-    print(f"gain_db = {result[10]:.5g}")
-    print(f"code0_db = {result[0]:.5g}")
-    print(f"span_db = {result[10] - result[0]:.5g}")
-    return 0
+    return run_post("channel_post", lambda folder: figures(*read_wrdata(folder / "channel_wave.txt", ("in", "out"))),
+                    (MeasurementError,))
 
 
 if __name__ == "__main__":

@@ -2,14 +2,12 @@
 # noise_post.py    noise shares of each block
 # -----------------------------------------------------------------------------
 
-import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from embvga.waveforms import WaveformError, read_ascii_raw
+from embvga.waveforms import read_ascii_raw, run_post
 
 # Device paths below the channel instance, first match wins
 BLOCKS = (
@@ -54,15 +52,10 @@ def shares(vectors, limit_pct=1.0):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = shares(read_ascii_raw(folder / "noise_devices.raw"))
-    except (WaveformError, NoiseError) as error:
-        print(f"noise_post: {error}", file=sys.stderr)
-        return 1
-    for block, value in result.items():
-        print(f"share_{block}_nv = {value:.4g}")
-    return 0
+    return run_post("noise_post",
+                    lambda folder: {f"share_{block}_nv": value
+                                    for block, value in shares(read_ascii_raw(folder / "noise_devices.raw")).items()},
+                    (NoiseError,))
 
 
 if __name__ == "__main__":

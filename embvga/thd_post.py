@@ -2,14 +2,12 @@
 # thd_post.py    distortion figures of the thd bench
 # -----------------------------------------------------------------------------
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from embvga.harmonics import MeasurementError, distortion, tone_gain
-from embvga.waveforms import WaveformError, read_wrdata
+from embvga.waveforms import read_wrdata, run_post
 
 FREQUENCY = 1e6
 CYCLES = 8
@@ -42,16 +40,8 @@ def figures(time, waves):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        time, waves = read_wrdata(folder / "thd_wave.txt", NAMES)
-        result = figures(time, waves)
-    except (WaveformError, MeasurementError) as error:
-        print(f"thd_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("thd_post", lambda folder: figures(*read_wrdata(folder / "thd_wave.txt", NAMES)),
+                    (MeasurementError,))
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@
 # waveforms.py    readers for ngspice output files
 # -----------------------------------------------------------------------------
 
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -84,3 +86,19 @@ def read_ascii_raw(path):
         raise WaveformError(f"{path}: {len(numbers)} values, expected {count * points}")
     table = np.array(numbers).reshape(points, count)
     return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def run_post(name, measure, errors):
+    """Prints the figures that measure(folder) returns, or the error, for a bench post script.
+
+    Returns the exit status: 0 with figures printed, 1 with none.
+    """
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = measure(folder)
+    except (WaveformError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in result.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
