@@ -10,7 +10,7 @@ from embvga.harmonics import MeasurementError
 
 
 def run(gain_high=3.8, gain_low=0.35, end=12e-6, sign=1):
-    time = np.arange(0, end, 2e-9)
+    time = np.arange(0, end + 1e-9, 2e-9)
     pin = 0.5 + 0.0176 * np.sin(2 * np.pi * 1e6 * time)
     gain = np.where(time <= 6.0e-6 + 1e-12, gain_high, gain_low)
     out = 0.8 + sign * gain * (pin - 0.5)
