@@ -70,8 +70,8 @@ carries, and the bench or run that covers it.
        same code measured earlier in the run.
      - settle bench at every corner (codes 13 and 15, held strobe, reset
        mid-run). The planted fault register_no_clamp removes the clamp and
-       must fail logic_bench. A run of the settle bench with it is not
-       recorded yet.
+       must fail logic_bench. The settle bench with it, at tt, read 7.4 and
+       19.4 dB at codes 13 and 15 (design_notes.md, section 7).
    * - R2-1
      - sel[4] and sel[5] crossed between gain_reg and vga_channel pass every
        row: the gain bench drives the channel's selects directly and the
@@ -80,7 +80,8 @@ carries, and the bench or run that covers it.
      - The settle bench reads the static gain of all eleven codes through the
        register and prints each step (settle.step_db), held to 1.6 to 2.4 dB
        by the row settle_step of signoff/embvga.toml.
-     - settle bench at every corner.
+     - settle bench at every corner. With sel[4] and sel[5] crossed it read
+       steps of 4.22, -2.09 and 4.12 dB at tt (design_notes.md, section 7).
    * - R2-2
      - The channel loads the 50 ohm source with about 350 ohm, so a 100 mV
        source leaves 88 mV at the pin and HD3 reads about 0.96 % for a true

@@ -172,3 +172,16 @@ longer source the 1 MHz load current, so it was not adopted either.
 at tt (HD2 0.80 %, HD3 0.53 %), 0.90 % at ss_cold and 8.4 % at ff_hot, against
 0.93 %, 0.92 % and 8.2 % from 50 ohm (thd bench, schematic). The source term
 is therefore small, and the distortion left is the op-amp's.
+
+## 7 Recorded runs against the review cases
+
+**Crossed selects (second review, case 1).** A copy of embvga.spice with
+sel[4] and sel[5] crossed between the register and the channel was run
+through the settle bench at tt. The static steps read 2.18, 4.22, -2.09 and
+4.12 dB from code 2 to code 6, so the settle_step row fails, while the
+settling errors stayed as without the fault (0.10 to 0.36 dB).
+
+**Clamp removed (DR6).** The register with the planted fault
+register_no_clamp, synthesised again, was run through the settle bench at
+tt. The changes to codes 13 and 15 read 7.36 dB and 19.35 dB off the static
+gain of code 10, so the settling row fails, and the steps were unchanged.
