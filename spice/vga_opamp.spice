@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* vga_opamp.spice    two-stage Miller op-amp with class-AB output
+* vga_opamp.spice    folded-cascode op-amp with class-AB output
 * -----------------------------------------------------------------------------
 
 .subckt vga_opamp inp inn out ib vdd vss
@@ -7,69 +7,84 @@
 * -----------------------------------------------------------------------------
 * Bias from ib
 * -----------------------------------------------------------------------------
-* ib sits one Vgs above vss, near 0.65 V, far below vdd - 0.3 V.
 
 xnref   ib       ib       vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ takes the 10 uA reference, long L for mirror accuracy
-xnpb    pbias    ib       vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 uA into the tail diode, half of xnref to save current
-xnpo    pout     ib       vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 uA into the output replica
-xpref   pbias    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=9.5  l=1    ad=2.755 as=2.755 pd=19.58 ps=19.58  $ 1/110 of xtail, same L
+xnpb    pbias    ib       vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58   $ 10 uA into the PMOS diode
+xpref   pbias    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 1/48 of xtail, same L
 
-* tail gate filter
-* The tail multiplies the noise of the bias chain by 110, and the pair rejects
-* only part of it because the degenerated mirror lets its node move. The RC puts
-* the chain 24 dB down at 1 MHz.
-xrfilt  pbias    ptail    vss           sky130_fd_pr__res_high_po    w=0.35 l=322                                         $ 300 kohm
-xcfilt  vdd      ptail    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=60   l=10   nf=6  ad=8.7  as=11.6  pd=61.74 ps=82.32 $ 5 pF gate cap, with the tail gate a 60 kHz corner
+* sink reference
+xpsr    nsink    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 10 uA
+xnsr    nsink    nsink    sdeg     vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1/30 of each sink
+xrsr    sdeg     vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=252                                         $ 15 kohm, 30 times the sink resistor
+
+* cascode gate
+xpcn    ncas     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 10 uA
+xncn    ncas     ncas     nres     vss  sky130_fd_pr__nfet_01v8_lvt  w=4.4  l=0.5  ad=1.276 as=1.276 pd=9.38  ps=9.38   $ same L as the cascodes, so Vgs tracks theirs
+xrcn    nres     vss      vss           sky130_fd_pr__res_high_po    w=1.41 l=114                                         $ 27 kohm, folding nodes one sink drop plus about 0.13 V above vss
+
+* class-AB references
+xpnab   nab      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 5 uA
+xnabr   nab      nab      nrep     vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58   $ 1/8 of xnab
+xnorep  nrep     nrep     vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=3    l=0.3  ad=0.87  as=0.87  pd=6.58  ps=6.58   $ 1/20 of xnout, narrow-width Vt trimmed by simulation
+xnpabs  pab      ib       vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58   $ 5 uA
+xpabr   pab      pab      prep     vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5  l=0.5  ad=0.725 as=0.725 pd=5.58  ps=5.58   $ 1/8 of xpab
+xporep  prep     prep     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=6    l=0.5  ad=1.74  as=1.74  pd=12.58 ps=12.58  $ 1/17 of xpout, same trim
 
 * -----------------------------------------------------------------------------
 * Input stage
 * -----------------------------------------------------------------------------
 
-xtail   tail     ptail    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=1040 l=1    nf=26 ad=150.8 as=162.4 pd=1048  ps=1128  $ 550 uA, Vdsat 0.11 V for 0.8 V common mode at ss_cold
+xtail   tail     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=952  l=2    nf=28 ad=138.0 as=144.9 pd=973   ps=1020  $ 510 uA, long L so the common mode moves little tail current
 
 * pair
 * Bodies on vdd raise Vsg by about 0.1 V at 0.4 V common mode, which keeps
-* the pair out of triode at ff and 85 C.
-xinn    mirror   inn      tail     vdd  sky130_fd_pr__pfet_01v8_lvt  w=2000 l=0.6  nf=40 ad=290   as=304.5 pd=2012  ps=2112  $ gm 4.5 mS in weak inversion, W*L 1200 um2 for 0.31 mV sigma and low 1/f
-xinp    ngate    inp      tail     vdd  sky130_fd_pr__pfet_01v8_lvt  w=2000 l=0.6  nf=40 ad=290   as=304.5 pd=2012  ps=2112  $ L 0.6 for gm/gds near 25 and enough Vsg
+* the pair out of triode at ff and 85 C. The inn drain keeps the node name
+* mirror because opamp_range reads it.
+xinn    mirror   inn      tail     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1200 l=0.5  nf=24 ad=174   as=188.5 pd=1212  ps=1262  $ W*L 600 um2, near weak inversion for gm
+xinp    fold     inp      tail     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1200 l=0.5  nf=24 ad=174   as=188.5 pd=1212  ps=1262
 
-* degenerated mirror
-* The NMOS thermal noise of the kit is near 2*4kT*gm, so the mirror runs
-* wide and in weak inversion with 400 ohm under each side. Resistors set
-* most of its noise and matching.
-xmir1   mirror   mirror   degen1   vss  sky130_fd_pr__nfet_01v8_lvt  w=160  l=0.6  nf=8  ad=23.2  as=29    pd=162.3 ps=202.9  $ Vgs 0.58 V, mirror node 0.65 V at ff and 85 C
-xmir2   ngate    mirror   degen2   vss  sky130_fd_pr__nfet_01v8_lvt  w=160  l=0.6  nf=8  ad=23.2  as=29    pd=162.3 ps=202.9  $ W*L 96 um2, with the resistors a 0.24 mV share of offset
-xdeg1a  degen1   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=26.9                                        $ 1.6 kohm unit, four per side
-xdeg1b  degen1   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=26.9
-xdeg1c  degen1   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=26.9
-xdeg1d  degen1   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=26.9
-xdeg2a  degen2   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=26.9
-xdeg2b  degen2   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=26.9
-xdeg2c  degen2   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=26.9
-xdeg2d  degen2   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=26.9
+* folding sinks
+* Each sink carries about 290 uA over 500 ohm, so most of its noise current
+* is the resistor's and the folding node stays under the output NMOS gate.
+xsnk1   mirror   nsink    sdeg1    vss  sky130_fd_pr__nfet_01v8_lvt  w=240  l=1    nf=12 ad=34.8  as=40.6  pd=245.8 ps=287.0  $ Vdsat near 0.1 V
+xsnk2   fold     nsink    sdeg2    vss  sky130_fd_pr__nfet_01v8_lvt  w=240  l=1    nf=12 ad=34.8  as=40.6  pd=245.8 ps=287.0
+xrs1    sdeg1    vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=8.4                                         $ 500 ohm
+xrs2    sdeg2    vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=8.4
+
+* NMOS cascodes
+xcn1    left     ncas     mirror   vss  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5  nf=4  ad=5.8   as=7.25  pd=41.2  ps=51.5   $ about 33 uA
+xcn2    ngate    ncas     fold     vss  sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5  nf=4  ad=5.8   as=7.25  pd=41.2  ps=51.5
+
+* PMOS mirror
+* No cascode here, because pgate sits only one Vsg of xpout below vdd and
+* the source and its resistor must fit in that at ff_hot.
+xmt1    left     left     tdeg1    vdd  sky130_fd_pr__pfet_01v8_lvt  w=144  l=1.5  nf=8  ad=20.88 as=23.49 pd=147.8 ps=166.2  $ L 1.5 trades output resistance against the mirror pole
+xmt2    pgate    left     tdeg2    vdd  sky130_fd_pr__pfet_01v8_lvt  w=144  l=1.5  nf=8  ad=20.88 as=23.49 pd=147.8 ps=166.2
+xrt1    vdd      tdeg1    vss           sky130_fd_pr__res_high_po    w=5.73 l=16.8                                        $ 1 kohm, small enough for headroom at ff_hot
+xrt2    vdd      tdeg2    vss           sky130_fd_pr__res_high_po    w=5.73 l=16.8
 
 * -----------------------------------------------------------------------------
 * Class-AB output stage
 * -----------------------------------------------------------------------------
-* pgate follows ngate through xcouple above 25 to 160 kHz, so both devices
-* push and pull. At DC pgate sits at the replica voltage, which sets the
-* quiescent current, and the loop sets ngate.
+* The floating pair holds Vgs(xnout) + Vgs(xnab) and Vsg(xpout) + Vsg(xpab)
+* at their replicas, which sets the quiescent current with no slow node.
 
-xporef  pout     pout     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=5.5  l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58  $ 1/29 of xpout, 290 uA at 0.5 V out with the higher Vsd of xpout
-xpobias pgate    vss      pout     vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=20   ad=0.122 as=0.122 pd=1.42  ps=1.42   $ triode, 0.5 to 3 Mohm, so pgate settles in under 6 us
-xcouple ngate    pgate    sky130_fd_pr__cap_mim_m3_1                 w=32   l=32                                          $ 2 pF, about six times the gate of xpout
+xnab    pgate    nab      ngate    vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ most of the 33 uA branch at idle
+xpab    ngate    pab      pgate    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=0.5  nf=2  ad=2.9   as=5.8   pd=21.2  ps=42.3   $ about 7 uA at idle
 
-xnout   out      ngate    vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=34   l=0.18 nf=6  ad=4.93  as=6.573 pd=35.74 ps=47.65  $ Vgs at 290 uA near the mirror voltage (offset within 2 mV), sinks 0.75 mA at 0.16 V
-xpout   out      pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=160  l=0.35 nf=16 ad=23.2  as=26.1  pd=164.6 ps=185.2  $ 0.3 mA at 0.17 V Vsd, W ratio to xnout trims HD2
+xnout   out      ngate    vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.3  nf=10 ad=8.7   as=10.44 pd=61.74 ps=73.96  $ L 0.3 for output resistance
+xpout   out      pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=0.5  nf=10 ad=14.5  as=17.4  pd=102.9 ps=123.5  $ W for drive at ss_hot, small enough that Vsg clears xmt2 at ff_hot
 
 * compensation
-xcc     out      comp     sky130_fd_pr__cap_mim_m3_1                 w=60   l=60                                          $ 7.2 pF, GBW 80 MHz with the pair gm
-xrz     comp     ngate    vss           sky130_fd_pr__res_high_po    w=5.73 l=7                                           $ 470 ohm, zero near 47 MHz for the output pole
+xccn    out      compn    sky130_fd_pr__cap_mim_m3_1                 w=37   l=37                                          $ 2.7 pF
+xrzn    compn    ngate    vss           sky130_fd_pr__res_high_po    w=5.73 l=15                                          $ 1 kohm, zero near the output pole
+xccp    out      compp    sky130_fd_pr__cap_mim_m3_1                 w=37   l=37                                          $ 2.7 pF
+xrzp    compp    pgate    vss           sky130_fd_pr__res_high_po    w=5.73 l=15                                          $ 1 kohm
 
 * estimated wiring
 cw1     out      vss      30f
 cw2     ngate    vss      40f
-cw3     mirror   vss      40f
+cw3     pgate    vss      40f
 cw4     tail     vss      40f
 cw5     inn      vss      30f
 cw6     inp      vss      30f

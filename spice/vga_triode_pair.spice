@@ -9,18 +9,18 @@
 * -----------------------------------------------------------------------------
 * Four fingers each, for a common-centroid ABBA/BAAB array. Every finger is
 * its own instance so that each draws its own mismatch.
-* W/L = 5.6 in all gives K' = 1.6 mA/V2 and R*G1 = 0.75 at code 10, for
+* W/L = 5 in all gives K' = 1.43 mA/V2 and R*G1 = 0.67 at code 10, for
 * +11.5 dB at typical with the op-amps in place.
-* W*L = 140 um2 per device gives sigma(Vt) = 0.46 mV.
+* W*L = 125 um2 per device gives sigma(Vt) = 0.49 mV.
 
-xm1a  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=7  l=5  ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm1b  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=7  l=5  ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm1c  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=7  l=5  ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm1d  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=7  l=5  ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm2a  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=7  l=5  ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm2b  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=7  l=5  ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm2c  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=7  l=5  ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm2d  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=7  l=5  ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm1a  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6.25 l=5 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xm1b  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6.25 l=5 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xm1c  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6.25 l=5 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xm1d  in   g1   s1   body  sky130_fd_pr__nfet_01v8_lvt  w=6.25 l=5 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xm2a  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6.25 l=5 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xm2b  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6.25 l=5 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xm2c  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6.25 l=5 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xm2d  in   g2   s2   body  sky130_fd_pr__nfet_01v8_lvt  w=6.25 l=5 ad=1.81 as=1.81 pd=13.08 ps=13.08
 
 * -----------------------------------------------------------------------------
 * Transimpedance resistors R1, R2 with Cf
