@@ -120,6 +120,10 @@ was resized and two bias branches halved to 5 uA.
 rise above about 0.85 V there. A wider, shorter output NMOS (34/0.18)
 brought it to 0.6 % (opamp_swing, ff_hot).
 
+**The first op-amp had too little gain for A3 and settled slowly.** See
+section 6. The op-amp is now a folded cascode with a floating class-AB
+control, which the notes below describe.
+
 **Low common-mode rejection moved the gain steps.** In the channel the
 inputs of A3 carry a common-mode signal about 30 times the wanted
 differential one at code 0. The first op-amp's rejection was near 46 dB
@@ -185,3 +189,49 @@ settling errors stayed as without the fault (0.10 to 0.36 dB).
 register_no_clamp, synthesised again, was run through the settle bench at
 tt. The changes to codes 13 and 15 read 7.36 dB and 19.35 dB off the static
 gain of code 10, so the settling row fails, and the steps were unchanged.
+
+## 8 Folded-cascode op-amp
+
+The third attempt on the rows of section 6 replaced the op-amp. The first
+stage is a folded cascode on the same kind of PMOS pair (1200/0.5 each, tail
+L = 2), with resistor-degenerated folding sinks and a long-L degenerated top
+mirror. A floating NMOS/PMOS pair between the two output gates, held by
+replica stacks, drives both output devices at every frequency, so no
+AC-coupled gate has to hand a changed DC current back after a step. The
+block benches read 74.7 to 78.0 dB of DC gain under A3's load, opamp_cmrr at
+-49 to -58 dB at 100 kHz, and no slow tail in opamp_settle (all corners,
+schematic). Its own design failures are listed below.
+
+**PMOS cascodes on the top mirror went into triode.** The PMOS output gate
+sits only one Vsg below vdd, 0.26 to 0.45 V at tt and ff_hot, which cannot
+hold a source resistor and a cascode. The cascodes were removed in favour of
+a long-L degenerated mirror.
+
+**The mirror devices at 64/1 were in triode at 90 uA.** The low-Vt PMOS needs
+more width than a hand estimate gives, so the mirror is now 144/1.5.
+
+**The quiescent output current came out at twice its design value.**
+Narrow-width and short-channel differences between the replicas and the
+output devices caused it. The replica widths were trimmed in simulation.
+
+**The folding sinks and the output-side cascode were squeezed at ff_hot.**
+The folding node must sit under the output NMOS gate while the sink drop
+grows 1.5 times at ff_hot. The cascode gate now comes from a resistor and a
+diode that track the sink drop.
+
+**Phase margin was 17 to 46 deg with 470 ohm zero resistors.** The zero
+resistors of the split Miller compensation are now about 1 kohm, with more
+quiescent current.
+
+**A wider input pair made noise and common-mode error worse.** Its gm did not
+rise and the larger tail node let bias noise through the mirror, so the pair
+stayed at 1200/0.5. A slow mirror (240/2.5, pole near 8 MHz) also leaked
+common-mode error at 1 MHz and was made smaller.
+
+**A narrow PMOS output device starved the drive at the slow corners.** It was
+widened to 100/0.5 once a lower cascode-branch current freed headroom.
+
+**Open.** opamp_cmrr at 1 MHz reads -47 to -49 dB at every corner, short of
+the -50 dB that the block bench aims at, and the A4 loop of opamp_loop has
+56.7 deg at ss with resistors low and 59.4 deg at ff hot at 1.62 V, both
+crossings, against the block's 60 deg aim (the channel's row is 55 deg).
