@@ -231,6 +231,11 @@ common-mode error at 1 MHz and was made smaller.
 **A narrow PMOS output device starved the drive at the slow corners.** It was
 widened to 100/0.5 once a lower cascode-branch current freed headroom.
 
+At the three crossings the block benches read 74.5 to 77.4 dB of gain,
+opamp_cmrr at -51.1 to -56.0 dB at 100 kHz and 3.17 to 3.30 nV/rtHz, and
+the tap string's steps were the same as at the corners within 0.0005 dB
+(tapstring_dc).
+
 **Open.** opamp_cmrr at 1 MHz reads -47 to -49 dB at every corner, short of
 the -50 dB that the block bench aims at, and the A4 loop of opamp_loop has
 56.7 deg at ss with resistors low and 59.4 deg at ff hot at 1.62 V, both
