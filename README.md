@@ -77,29 +77,31 @@ corners is given, with its corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| gain step, 30 samples | 1.6 to 2.4 dB | 2.58 dB | tt, sample 27 | schematic | missed, pending |
-| full-scale gain | 11 to 13 dB at tt | 11.55 dB | tt | schematic | met |
-| input noise at 1 MHz, typical | 30 nV/rtHz | 18.4 nV/rtHz | tt | schematic | met on the schematic, extracted core pending |
-| input noise at 1 MHz | 35 nV/rtHz | 29.1 nV/rtHz | ff_hot | schematic | met on the schematic, extracted core pending |
-| THD, 100 mV peak at the pin, 1 MHz | 1 % | 8.16 % | ff_hot | schematic | missed, pending |
-| -3 dB bandwidth | 5 MHz | 6.2 MHz | ss_cold | schematic | met on the schematic, extracted core pending |
-| settling 1 us after a code change | 0.1 dB | 4.26 dB | ss_cold | schematic | missed, pending |
-| phase margin, every loop and code | 55 deg | 66.9 deg | ff_hot | schematic | met |
+| gain step, 30 samples | 1.6 to 2.4 dB | 1.81 dB (highest 2.18 dB) | tt, sample 6 | schematic | met |
+| full-scale gain | 11 to 13 dB at tt | 11.47 dB | tt | schematic | met |
+| input noise at 1 MHz, typical | 30 nV/rtHz | 20.2 nV/rtHz | tt | schematic | met on the schematic, extracted core pending |
+| input noise at 1 MHz | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot | schematic | met on the schematic, extracted core pending |
+| THD, 100 mV peak at the pin, 1 MHz | 1 % | 0.57 % | ss_cold | schematic | met |
+| -3 dB bandwidth | 5 MHz | 7.8 MHz | ss_cold | schematic | met on the schematic, extracted core pending |
+| settling 1 us after a code change | 0.1 dB | 0.00006 dB | ss_hot | schematic | met |
+| static steps through the register (own row) | 1.6 to 2.4 dB | 1.86 dB (highest 2.05 dB) | ss_cold | schematic | met |
+| phase margin, every loop and code | 55 deg | 62.5 deg | ff_hot | schematic | met |
 | start-up time, 10 us ramp | 20 us | 9.5 us | ss_cold | schematic | met |
 | bias current after start-up | 5 uA | 6.5 uA | ss_cold | schematic | met |
-| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.58 dB | tt | schematic | met |
-| span from code 0 to code 10 | 18 to 22 dB | 30.3 dB | ff_hot | schematic | missed, pending |
-| power | 8 mW at tt | 6.34 mW | tt | schematic | met |
-| output offset, 3 sigma (stretch) | 50 mV | -51.1 mV | tt | schematic | missed, stretch |
+| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.41 dB | tt | schematic | met |
+| span from code 0 to code 10 | 18 to 22 dB | 19.66 dB (highest 19.96 dB) | ss_hot | schematic | met |
+| power | 8 mW at tt | 6.62 mW | tt | schematic | met |
+| output offset, 3 sigma (stretch) | 50 mV | -32.9 mV | tt | schematic | met |
 | register testbench failures | 0 | 0 | RTL | logic simulation | met |
 | setup and hold slack, 5 % derate | 0 ns | 13.89 and 0.34 ns | slow and fast Liberty | routed register | met |
 | routing and DRC violations | 0 | 0 | | routed register | met |
 | model against transistors | 0.3 dB | | | | not built, pending |
 
-The missed rows share one cause, the op-amp's low gain against the
-common-mode signal at the difference amplifier's inputs, which
-doc/design_notes.md explains with the attempts made on it. signoff/pending
-lists each with its best figure, and every part not built yet.
+Full-scale gain spreads with mobility from 7.6 dB at ff_hot to 15.9 dB at
+ss_cold (gain and thd benches). The noise, noise_typical and bandwidth rows
+hold on the extracted core, which is not drawn yet, so they stand in
+signoff/pending with the layout. signoff/pending lists every part not built
+yet.
 
 ## 3 Use
 

@@ -131,12 +131,12 @@ differential one at code 0. The first op-amp's rejection was near 46 dB
 A3 to 2.34 dB (gain bench, tt), and took THD to 7.8 % at ff_hot, where the
 differential signal is smallest (thd bench, ff_hot).
 
-## 6 Rows still missed, and the attempts on them
+## 6 Rows missed with the first op-amp, and the attempts on them
 
-Five rows are missed on the schematic and stand in signoff/pending: gain_step,
+Five rows were missed on the schematic with the first-cut op-amp: gain_step,
 thd, settling, channel_span and the project's settle_step. The figures below
-come from one `signoff run signoff/embvga.toml` of the schematic with the
-first-cut op-amp.
+come from one `signoff run signoff/embvga.toml` of the schematic with that
+op-amp. The third attempt met all five (below).
 
 | row | worst figure | where |
 |---|---|---|
@@ -172,10 +172,18 @@ gate tied to its replica) was also tried in the channel: opamp_cmrr was
 unchanged at -28 dB and THD rose to 10 to 170 % because the output could no
 longer source the 1 MHz load current, so it was not adopted either.
 
-**DR1, source resistance.** The thd bench from a 0 ohm source read 0.97 %
-at tt (HD2 0.80 %, HD3 0.53 %), 0.90 % at ss_cold and 8.4 % at ff_hot, against
-0.93 %, 0.92 % and 8.2 % from 50 ohm (thd bench, schematic). The source term
-is therefore small, and the distortion left is the op-amp's.
+**Attempt 3.** The folded-cascode op-amp of section 8. In a whole run of
+.ci/run on a clean clone (schematic, every corner) the five rows read: worst
+gain step 1.81 to 2.18 dB over 30 samples at tt, THD 0.37 to 0.57 % (worst
+at ss_cold), settling error at most 0.00006 dB, span 19.66 to 19.96 dB, and
+static steps through the register 1.86 to 2.05 dB. The offset stretch row
+also came within its limit, at -32.9 mV (3 sigma at tt).
+
+**DR1, source resistance.** With the first op-amp the thd bench from a 0 ohm
+source read 0.97 % at tt (HD2 0.80 %, HD3 0.53 %), 0.90 % at ss_cold and
+8.4 % at ff_hot, against 0.93 %, 0.92 % and 8.2 % from 50 ohm (thd bench,
+schematic). The source term is therefore small, and the distortion then was
+the op-amp's. It has not been run again with the folded-cascode op-amp.
 
 ## 7 Recorded runs against the review cases
 
