@@ -183,7 +183,10 @@ also came within its limit, at -32.9 mV (3 sigma at tt).
 source read 0.97 % at tt (HD2 0.80 %, HD3 0.53 %), 0.90 % at ss_cold and
 8.4 % at ff_hot, against 0.93 %, 0.92 % and 8.2 % from 50 ohm (thd bench,
 schematic). The source term is therefore small, and the distortion then was
-the op-amp's. It has not been run again with the folded-cascode op-amp.
+the op-amp's. With the folded-cascode op-amp the 0 ohm run read 0.40 % at tt
+(HD2 0.12 %, HD3 0.37 %), 0.62 % at ss_cold and 0.38 % at ff_hot, against
+0.38 %, 0.57 % and 0.37 % from 50 ohm. What is left is mostly HD3, as the
+balanced drive intends.
 
 ## 7 Recorded runs against the review cases
 
