@@ -68,8 +68,9 @@ The pins of the top level are listed below.
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/embvga.toml` of the
-schematic (every block as transistors, the register synthesised to
+The figures below come from one run of .ci/run on a clean clone, whose
+`signoff run signoff/embvga.toml` simulated the schematic (every block as
+transistors, the register synthesised to
 sky130_fd_sc_hd cells), over the corners tt (1.80 V, 27 C), ss_cold (1.62 V,
 -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). None comes from an
 extracted layout yet, and none from a model. The worst value over the
