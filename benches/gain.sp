@@ -17,17 +17,7 @@ vsrc  src   0     dc 0.50 ac 1
 rsrc  src   in    50
 
 * select drivers, code 0 to start
-vsel0  sel0  0 {vdd}
-vsel1  sel1  0 0
-vsel2  sel2  0 0
-vsel3  sel3  0 0
-vsel4  sel4  0 0
-vsel5  sel5  0 0
-vsel6  sel6  0 0
-vsel7  sel7  0 0
-vsel8  sel8  0 0
-vsel9  sel9  0 0
-vsel10 sel10 0 0
+.include "benches/fixture/code0.sp"
 
 xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel
 
