@@ -30,7 +30,7 @@ alter @vsrc[sin] = [ 0.50 $&amplitude 1meg ]
 
 * ten cycles, the last eight analysed
 tran 1n 10u 0 1n
-let a3_tail_vsd = v(vdd) - v(xdut.xa3.tail)
+let a3_tail_vsd = v(vdd) - v(xdut.xa3.xamp.tail)
 wrdata thd_wave.txt v(in) v(out) v(xdut.xcore.o1) v(xdut.xcore.o2) a3_tail_vsd
 .endc
 .end

@@ -81,12 +81,4 @@ xrzn    compn    ngate    vss           sky130_fd_pr__res_high_po    w=5.73 l=15
 xccp    out      compp    sky130_fd_pr__cap_mim_m3_1                 w=37   l=37                                          $ 2.7 pF
 xrzp    compp    pgate    vss           sky130_fd_pr__res_high_po    w=5.73 l=15                                          $ 1 kohm
 
-* estimated wiring
-cw1     out      vss      30f
-cw2     ngate    vss      40f
-cw3     pgate    vss      40f
-cw4     tail     vss      40f
-cw5     inn      vss      30f
-cw6     inp      vss      30f
-
 .ends vga_opamp

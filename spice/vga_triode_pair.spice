@@ -68,13 +68,4 @@ xr6c  n6b  vocm vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr7   in   an   vss  sky130_fd_pr__res_high_po  w=5.73 l=34            $ 2 kohm, same unit as R3 to R6
 xr8   an   ao   vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 
-* estimated wiring
-cw1   s1   vss  20f
-cw2   s2   vss  20f
-cw3   o1   vss  30f
-cw4   o2   vss  30f
-cw5   in   vss  40f
-cw6   g1   vss  20f
-cw7   g2   vss  20f
-
 .ends vga_triode_pair
