@@ -3,7 +3,6 @@ embvga ac bench
 * ac.sp    bandwidth at code 10
 * -----------------------------------------------------------------------------
 
-.include "spice/vga_core.spice"
 .include "spice/vga_channel.spice"
 
 vdd   vdd   0     {vdd}

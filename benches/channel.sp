@@ -5,7 +5,6 @@ embvga channel bench
 * Code 10 is loaded at the edge of 500 ns and code 0 at 6.5 us. Each gain is
 * read over four cycles once the change has settled.
 
-.include "spice/vga_core.spice"
 .include "spice/vga_channel.spice"
 .include "spice/embvga.spice"
 .include "build/gain_reg/gain_reg.spice"

@@ -5,7 +5,6 @@ embvga gain bench
 * Codes are set by altering the select sources inside one loaded circuit,
 * never by reset, so a mismatch sample stays one chip for all eleven codes.
 
-.include "spice/vga_core.spice"
 .include "spice/vga_channel.spice"
 
 * supplies and references

@@ -6,7 +6,6 @@ embvga noise bench
 * and the 50 ohm source is noiseless so that only the channel counts.
 * KLU breaks .noise, so the default sparse solver is kept.
 
-.include "spice/vga_core.spice"
 .include "spice/vga_channel.spice"
 
 vdd   vdd   0     {vdd}

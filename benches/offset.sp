@@ -5,7 +5,6 @@ embvga offset bench
 * The level is read from a short transient, because a failed operating point
 * silently becomes a transient one.
 
-.include "spice/vga_core.spice"
 .include "spice/vga_channel.spice"
 
 vdd   vdd   0     {vdd}

@@ -10,7 +10,6 @@ embvga settle bench
 * that offset cancels. The static levels also give the gain steps through the
 * register, which a crossed select wire would break.
 
-.include "spice/vga_core.spice"
 .include "spice/vga_channel.spice"
 .include "spice/embvga.spice"
 .include "build/gain_reg/gain_reg.spice"

@@ -18,7 +18,7 @@ rsrc  src   in    50
 .include "benches/fixture/code0.sp"
 
 * channel with loop probes
-xpair in vgc vg2 s1 s2 o1 o2 dn dp out vocm an ao vcm 0 vga_triode_pair
+xpair in vgc vg2 s1 s2 o1 o2 dn dp out vocm an ao vcm vdd 0 vga_triode_pair
 xa1   ao  s1  px1 ib1 vdd 0 vga_opamp
 xa2   ao  s2  px2 ib2 vdd 0 vga_opamp
 xa3   dp  dn  px3 ib3 vdd 0 vga_opamp

@@ -5,7 +5,6 @@ embvga startup bench
 * Supply and references rise together from zero. The register is held in
 * reset until the ramp ends, and the clock starts after it.
 
-.include "spice/vga_core.spice"
 .include "spice/vga_channel.spice"
 .include "spice/embvga.spice"
 .include "build/gain_reg/gain_reg.spice"

@@ -6,7 +6,6 @@ embvga thd bench
 * about 350 ohm, so a small-signal run first sets the source amplitude that
 * gives 100.5 mV at the pin, and the post script checks the pin again.
 
-.include "spice/vga_core.spice"
 .include "spice/vga_channel.spice"
 
 vdd   vdd   0     {vdd}

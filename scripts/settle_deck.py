@@ -131,7 +131,7 @@ def deck():
     write("* that offset cancels. The static levels also give the gain steps through the")
     write("* register, which a crossed select wire would break.")
     write("")
-    for name in ("vga_core", "vga_channel", "embvga"):
+    for name in ("vga_channel", "embvga"):
         write(f'.include "spice/{name}.spice"')
     write('.include "build/gain_reg/gain_reg.spice"')
     write("")

@@ -2,7 +2,10 @@
 * vga_triode_pair.spice    triode multiplier pair and its resistors
 * -----------------------------------------------------------------------------
 
-.subckt vga_triode_pair in g1 g2 s1 s2 o1 o2 dn dp out vocm an ao body vss
+.subckt vga_triode_pair in g1 g2 s1 s2 o1 o2 dn dp out vocm an ao body vdd vss
+
+* vdd only biases the deep n-well under M1 and M2, which no device of the
+* schematic shows.
 
 * -----------------------------------------------------------------------------
 * Triode pair M1, M2
