@@ -7,9 +7,9 @@ PYTHON   ?= python3
 BUILD    := build
 
 .DELETE_ON_ERROR:
-.PHONY: all logic logic_gates rtl test check typical clean
+.PHONY: all logic logic_gates rtl layout picture test check typical clean
 
-all: logic rtl
+all: logic rtl layout
 
 # ---------------------------------------------------------------------------
 # Gain register
@@ -47,21 +47,47 @@ $(GAIN_REG_DIR)/gain_reg.spice: $(GAIN_REG_DIR)/gain_reg.v scripts/verilog_to_sp
 	  --top gain_reg --ports "$(GAIN_REG_PORTS)"
 
 # ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+CORE_GDS    := $(BUILD)/gds/vga_core.gds
+CORE_SCRIPT := layout/vga_core.py layout/vga_opamp.py layout/vga_triode_pair.py layout/kit.py
+
+# the kit's devices are written by Magic at build time, then placed and routed
+layout: $(CORE_GDS)
+
+$(CORE_GDS): $(CORE_SCRIPT)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_core.py
+
+# picture of the drawn core for the README and datasheet
+picture: doc/vga_core_layout.png
+
+doc/vga_core_layout.png: $(CORE_GDS) layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=$@ \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-CONFIG  := signoff/embvga.toml
-BENCHES := gain noise thd ac stability offset settle startup channel
+CONFIG      := signoff/embvga.toml
+CORE_CONFIG := signoff/vga_core.toml
+BENCHES     := gain noise thd ac stability offset settle startup channel
 
-# measurement tests, then every check of the sign-off configuration
-test: rtl
+# measurement tests, then every check of both sign-off configurations
+# Both configurations run even when the first fails, so that CI prints both
+# verdicts.
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run $(CORE_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 check: test
 
 # each bench of the channel once at the typical corner
-typical: rtl
+typical: rtl layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt | head -1; done
 
 # ---------------------------------------------------------------------------
@@ -69,7 +95,7 @@ typical: rtl
 # ---------------------------------------------------------------------------
 
 clean:
-	rm -rf $(BUILD)/gain_reg
+	rm -rf $(BUILD)/gain_reg $(BUILD)/gds
 
 # ---------------------------------------------------------------------------
 # Place and route
