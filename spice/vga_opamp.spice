@@ -15,12 +15,23 @@ xpref   pbias    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=2 
 * sink reference
 xpsr    nsink    pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 10 uA
 xnsr    nsink    nsink    sdeg     vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58  $ 1/30 of each sink
-xrsr    sdeg     vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=252                                         $ 15 kohm, 30 times the sink resistor
+* Drawn as six series units of one length, because 252 um does not fit the
+* cell's height. Six units of 40.9 um, heads included, stay within 0.1 % of it.
+xrsr1   sdeg     sdeg_1   vss           sky130_fd_pr__res_high_po    w=5.73 l=40.9                                        $ 15 kohm, 30 times the sink resistor
+xrsr2   sdeg_1   sdeg_2   vss           sky130_fd_pr__res_high_po    w=5.73 l=40.9
+xrsr3   sdeg_2   sdeg_3   vss           sky130_fd_pr__res_high_po    w=5.73 l=40.9
+xrsr4   sdeg_3   sdeg_4   vss           sky130_fd_pr__res_high_po    w=5.73 l=40.9
+xrsr5   sdeg_4   sdeg_5   vss           sky130_fd_pr__res_high_po    w=5.73 l=40.9
+xrsr6   sdeg_5   vss      vss           sky130_fd_pr__res_high_po    w=5.73 l=40.9
 
 * cascode gate
 xpcn    ncas     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58  $ 10 uA
 xncn    ncas     ncas     nres     vss  sky130_fd_pr__nfet_01v8_lvt  w=4.4  l=0.5  ad=1.276 as=1.276 pd=9.38  ps=9.38   $ same L as the cascodes, so Vgs tracks theirs
-xrcn    nres     vss      vss           sky130_fd_pr__res_high_po    w=1.41 l=114                                         $ 27 kohm, folding nodes one sink drop plus about 0.13 V above vss
+* Three series units of 37.18 um for the same reason, within 0.01 % of the
+* 114 um bar.
+xrcn1   nres     nres_1   vss           sky130_fd_pr__res_high_po    w=1.41 l=37.18                                       $ 27 kohm, folding nodes one sink drop plus about 0.13 V above vss
+xrcn2   nres_1   nres_2   vss           sky130_fd_pr__res_high_po    w=1.41 l=37.18
+xrcn3   nres_2   vss      vss           sky130_fd_pr__res_high_po    w=1.41 l=37.18
 
 * class-AB references
 xpnab   nab      pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2    ad=2.9   as=2.9   pd=20.58 ps=20.58  $ 5 uA
@@ -76,9 +87,13 @@ xnout   out      ngate    vss      vss  sky130_fd_pr__nfet_01v8_lvt  w=60   l=0.
 xpout   out      pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=0.5  nf=10 ad=14.5  as=17.4  pd=102.9 ps=123.5  $ W for drive at ss_hot, small enough that Vsg clears xmt2 at ff_hot
 
 * compensation
-xccn    out      compn    sky130_fd_pr__cap_mim_m3_1                 w=37   l=37                                          $ 2.7 pF
+* Each capacitor is two parallel halves of 26.1 um, because Magic's generator
+* stops at 30 um a side. Together they stay within 0.1 % of one 37 um square.
+xccn1   out      compn    sky130_fd_pr__cap_mim_m3_1                 w=26.1 l=26.1                                        $ 2.7 pF in all
+xccn2   out      compn    sky130_fd_pr__cap_mim_m3_1                 w=26.1 l=26.1
 xrzn    compn    ngate    vss           sky130_fd_pr__res_high_po    w=5.73 l=15                                          $ 1 kohm, zero near the output pole
-xccp    out      compp    sky130_fd_pr__cap_mim_m3_1                 w=37   l=37                                          $ 2.7 pF
+xccp1   out      compp    sky130_fd_pr__cap_mim_m3_1                 w=26.1 l=26.1                                        $ 2.7 pF in all
+xccp2   out      compp    sky130_fd_pr__cap_mim_m3_1                 w=26.1 l=26.1
 xrzp    compp    pgate    vss           sky130_fd_pr__res_high_po    w=5.73 l=15                                          $ 1 kohm
 
 .ends vga_opamp

@@ -58,7 +58,11 @@ xr3b  o1   dn   vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr4a  dn   n4a  vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr4b  n4a  n4b  vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr4c  n4b  n4c  vss  sky130_fd_pr__res_high_po  w=5.73 l=34
-xr4d  n4c  out  vss  sky130_fd_pr__res_high_po  w=5.73 l=0.5           $ 100 ohm, the source resistance of vocm
+* xr4d is two 200 ohm units in parallel (100.15 ohm at tt, 27 C, against
+* 100.17 ohm for one unit of l=0.5), because Magic's generator draws a 5.73 um
+* unit of l=0.5 with a P+poly.1a error, and l=0.52 is already 1.1 % high.
+xr4da n4c  out  vss  sky130_fd_pr__res_high_po  w=5.73 l=2.31          $ 100 ohm together, the source resistance of vocm
+xr4db n4c  out  vss  sky130_fd_pr__res_high_po  w=5.73 l=2.31
 xr5a  o2   dp   vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr5b  o2   dp   vss  sky130_fd_pr__res_high_po  w=5.73 l=34
 xr6a  dp   n6a  vss  sky130_fd_pr__res_high_po  w=5.73 l=34
