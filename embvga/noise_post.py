@@ -10,12 +10,16 @@ import numpy as np
 from embvga.waveforms import read_ascii_raw, run_post
 
 # Device paths below the channel instance, first match wins
+# The extracted core is flat and its devices are renumbered, so there its
+# blocks are told apart no further than the core as a whole. A block that no
+# device matches is left out rather than printed as silent.
 BLOCKS = (
     ("m1_m2", r"xcore\.xpair\.xm"),
     ("r1_r2", r"xcore\.xpair\.xr[12][a-z]"),
     ("a1_a2", r"xcore\.xa[12]\."),
     ("a3_ri_rf", r"(xa3\.|xcore\.xpair\.xr[3-6][a-z])"),
     ("a4_rinv", r"(xa4\.|xcore\.xpair\.xr[78]\.)"),
+    ("core", r"xcore\."),
     ("taps", r"xtaps\."),
     ("bias", r"xbias\."),
 )
@@ -37,14 +41,14 @@ def shares(vectors, limit_pct=1.0):
         raise NoiseError(f"no vector {missing}") from None
     if not total > 0 or not input_nv > 0:
         raise NoiseError("the total noise is not positive")
-    sums = dict.fromkeys([name for name, _ in BLOCKS] + ["other"], 0.0)
+    sums = {"other": 0.0}
     for name, values in vectors.items():
         match = TOTAL.match(name)
         if not match:
             continue
         path = next(group for group in match.groups() if group)
         block = next((block for block, pattern in BLOCKS if re.search(pattern, path)), "other")
-        sums[block] += float(values[0])
+        sums[block] = sums.get(block, 0.0) + float(values[0])
     counted = sum(sums.values())
     if abs(counted - total) > limit_pct / 100 * total:
         raise NoiseError(f"the devices add to {counted:.4g} V2/Hz, the total is {total:.4g}")

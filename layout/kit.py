@@ -46,15 +46,18 @@ LABELS = {
     "met4": (71, 5),
 }
 
-# cut size, lower and upper metal enclosure, all in um
+# cut size, cut spacing, lower and upper metal enclosure, all in um
 # Enclosures are the larger of each rule's two values, on every side, so a
 # via needs no thought about which edges carry the wider one.
 VIAS = {
-    "mcon": (0.17, "li1", 0.08, "met1", 0.06),
-    "via1": (0.15, "met1", 0.085, "met2", 0.085),
-    "via2": (0.20, "met2", 0.085, "met3", 0.065),
-    "via3": (0.20, "met3", 0.09, "met4", 0.065),
+    "mcon": (0.17, 0.19, "li1", 0.08, "met1", 0.06),
+    "via1": (0.15, 0.17, "met1", 0.085, "met2", 0.085),
+    "via2": (0.20, 0.20, "met2", 0.085, "met3", 0.065),
+    "via3": (0.20, 0.20, "met3", 0.09, "met4", 0.065),
 }
+
+# least area of a metal pad, um2
+MIN_AREA = {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 0.24}
 STACK = ["li1", "met1", "met2", "met3", "met4"]
 CUTS = ["mcon", "via1", "via2", "via3"]
 
@@ -133,8 +136,8 @@ class Canvas:
 
     def via(self, cut, x, y, columns=1, rows=1, pitch=None):
         """An array of one cut, centred on (x, y), with both metals around it."""
-        size, lower, lower_enclosure, upper, upper_enclosure = VIAS[cut]
-        pitch = pitch or 2 * size
+        size, spacing, lower, lower_enclosure, upper, upper_enclosure = VIAS[cut]
+        pitch = pitch or size + spacing
         width = size + (columns - 1) * pitch
         height = size + (rows - 1) * pitch
         left, bottom = x - width / 2, y - height / 2
@@ -148,8 +151,14 @@ class Canvas:
 
     def stack(self, lower, upper, x, y, columns=1, rows=1):
         """Cuts from metal lower up to metal upper at one place."""
-        for level in range(STACK.index(lower), STACK.index(upper)):
+        first, last = STACK.index(lower), STACK.index(upper)
+        for level in range(first, last):
             self.via(CUTS[level], x, y, columns, rows)
+
+        # A lone pad between two cuts can fall under its metal's least area.
+        for metal in STACK[first + 1:last]:
+            half = MIN_AREA[metal] ** 0.5 / 2 + 0.005
+            self.box(metal, x - half, y - half, x + half, y + half)
 
     def label(self, metal, text, x, y):
         """A port label on the metal's label purpose."""

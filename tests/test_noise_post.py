@@ -52,6 +52,15 @@ def test_sum_that_misses_the_total_fails():
         shares(vectors(total=20e-16))
 
 
+def test_extracted_core_counts_as_one_block():
+    data = {name.replace("xcore.xpair.xm1a", "xcore.x24").replace("xcore.xa2.xm1", "xcore.x7"): value
+            for name, value in vectors().items()}
+    result = shares(data)
+    assert result["core"] == pytest.approx(20 * np.sqrt(5 / 10.5))
+    assert "m1_m2" not in result and "a1_a2" not in result
+    assert result["r1_r2"] == pytest.approx(20 * np.sqrt(3 / 10.5))
+
+
 def test_missing_total_fails():
     data = vectors()
     del data["input_nv"]

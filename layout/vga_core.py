@@ -1,0 +1,154 @@
+# -----------------------------------------------------------------------------
+# vga_core.py    triode pair with A1 and A2, drawn
+# -----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+import vga_opamp  # noqa: E402
+import vga_triode_pair  # noqa: E402
+
+CELL = "vga_core"
+ROOT = Path(__file__).resolve().parent.parent
+
+# -----------------------------------------------------------------------------
+# Floorplan, um
+# -----------------------------------------------------------------------------
+# A1 is the op-amp cell mirrored about the core's vertical axis, A2 the same
+# cell as drawn, so both see the pair on their port side.
+
+GAP        = 24.0      # op-amp port edge to the pair
+PAIR_Y     = 10.0      # pair lifted over the vss rail and the ao trunk
+RAIL       = 3.0       # vdd and vss rails, as the op-amp's own
+TRUNK_Y    = 6.0       # ao trunk under the pair
+TRUNK      = 0.8
+RUN        = 0.6       # met3 runs
+STUB       = 0.4       # met2 stubs, as high as the op-amp's port tracks
+
+# riser x of each op-amp net, from the op-amp's port edge towards the pair
+RISER = {"inp": 3.0, "ib": 6.0, "inn": 10.0, "out": 15.0}
+# pair port that each op-amp net meets
+PAIR_PORT = {"inn": "s", "out": "o"}
+
+# pair ports that leave the core at its north or south edge
+NORTH = ("g1", "body", "in", "g2")
+SOUTH = ("out", "dn", "an", "vocm", "dp")
+VSS_STRAPS = (5.0, 40.0, 75.0, 105.0)      # pair ring to the vss rail, from the pair's west edge
+LABEL_LAYERS = ((67, 5), (68, 5), (69, 5), (70, 5), (71, 5))
+
+
+def centre(box):
+    x1, y1, x2, y2 = box
+    return (x1 + x2) / 2, (y1 + y2) / 2
+
+
+def unlabelled(layout, cell):
+    """Drop a block's own port labels, which would name nets of the core twice."""
+    for number, datatype in LABEL_LAYERS:
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            cell.shapes(index).clear()
+
+
+def draw(layout, device_folder):
+    pair = vga_triode_pair.draw(layout, Path(device_folder) / "pair")
+    opamp = vga_opamp.draw(layout, Path(device_folder) / "opamp")
+    pair_pins = dict(vga_triode_pair.PINS)
+    opamp_pins = dict(vga_opamp.PINS)
+    unlabelled(layout, pair)
+    unlabelled(layout, opamp)
+
+    opamp_width, opamp_height = opamp.dbbox().width(), opamp.dbbox().height()
+    pair_width, pair_height = pair.dbbox().width(), pair.dbbox().height()
+
+    cell = layout.create_cell(CELL)
+    c = kit.Canvas(layout, cell)
+
+    # placement
+    a1_edge = opamp_width
+    pair_x = a1_edge + GAP
+    a2_edge = pair_x + pair_width + GAP
+    width = a2_edge + opamp_width
+    top = opamp_height
+    c.place(opamp, a1_edge, 0.0, mirror=True)
+    c.place(pair, pair_x, PAIR_Y)
+    c.place(opamp, a2_edge, 0.0)
+
+    def at_pair(port):
+        metal, box = pair_pins[port]
+        x, y = centre(box)
+        return metal, pair_x + x, PAIR_Y + y
+
+    # rails
+    for metal in ("met1", "met2"):
+        c.box(metal, 0.0, 0.0, width, RAIL)
+    c.box("met2", 0.0, top - RAIL, width, top)
+    for offset in VSS_STRAPS:
+        c.box("met1", pair_x + offset - 1.0, RAIL - 0.5, pair_x + offset + 1.0, PAIR_Y + 0.6)
+    _, x, y = at_pair("vdd")
+    c.box("met2", x - RUN / 2, y, x + RUN / 2, top - RAIL + 0.5)
+
+    # ao trunk under the pair, to both op-amps' inp
+    _, ao_x, ao_y = at_pair("ao")
+    left, right = a1_edge + RISER["inp"], a2_edge - RISER["inp"]
+    c.box("met2", left - TRUNK / 2, TRUNK_Y - TRUNK / 2, right + TRUNK / 2, TRUNK_Y + TRUNK / 2)
+    c.box("met3", ao_x - RUN / 2, 0.0, ao_x + RUN / 2, ao_y)
+    c.via("via2", ao_x, TRUNK_Y)
+    c.label("met3", "ao", ao_x, 0.5)
+
+    # op-amp ports across the gaps
+    for side, edge, direction in (("1", a1_edge, 1), ("2", a2_edge, -1)):
+        for net, offset in RISER.items():
+            _, pin = opamp_pins[net]
+            _, y = centre(pin)
+            x = edge + direction * offset
+            c.box("met2", edge - direction * 1.0, y - STUB / 2, x + direction * STUB, y + STUB / 2)
+            c.via("via2", x, y)
+            if net == "inp":
+                c.box("met3", x - RUN / 2, TRUNK_Y, x + RUN / 2, y)
+                c.via("via2", x, TRUNK_Y)
+            elif net == "ib":
+                c.box("met3", x - RUN / 2, y, x + RUN / 2, top)
+                c.label("met3", "ib" + side, x, top - 0.5)
+            else:
+                _, target_x, target_y = at_pair(PAIR_PORT[net] + side)
+                c.box("met3", x - RUN / 2, min(y, target_y) - RUN / 2, x + RUN / 2, max(y, target_y) + RUN / 2)
+                c.box("met3", min(x, target_x), target_y - RUN / 2, max(x, target_x), target_y + RUN / 2)
+
+    # pair ports out to the core's edges
+    for port in NORTH:
+        metal, x, y = at_pair(port)
+        if metal == "met2":
+            # climb to met3 before the vdd rail, which is met2
+            c.box("met2", x - RUN / 2, y, x + RUN / 2, top - RAIL - 2.0)
+            c.via("via2", x, top - RAIL - 2.0)
+        c.box("met3", x - RUN / 2, y if metal == "met3" else top - RAIL - 2.0, x + RUN / 2, top)
+        c.label("met3", port, x, top - 0.5)
+    for port in SOUTH:
+        _, x, y = at_pair(port)
+        c.box("met3", x - RUN / 2, 0.0, x + RUN / 2, y)
+        c.label("met3", port, x, 0.5)
+
+    c.label("met2", "vdd", width / 2, top - RAIL / 2)
+    c.label("met2", "vss", width / 2, RAIL / 2)
+    draw.size = (width, top)
+    return cell
+
+
+def main():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout, ROOT / "build/devices")
+    out = ROOT / "build/gds" / f"{CELL}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    width, height = draw.size
+    print(f"{out}: {width:.2f} x {height:.2f} um, {width * height / 1e6:.4f} mm2")
+
+
+if __name__ == "__main__":
+    main()
