@@ -5,15 +5,16 @@
 
 import pya
 
-WIDTH = 900
-HEIGHT = 700
+WIDTH = 1200
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
+box = view.cellview(0).layout().top_cell().dbbox()
+height = int(WIDTH * box.height() / box.width() * 1.1) + 20
 view.load_layer_props(lyp)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, WIDTH, HEIGHT)
+view.save_image(png, WIDTH, height)
