@@ -91,3 +91,70 @@ carries, and the bench or run that covers it.
        source amplitude for 100.5 mV at the pin at each corner.
      - thd bench. Its post script fails the run when the fundamental at the
        pin is below 100 mV, and prints pin_pk_mv.
+
+2 Findings on the landed channel
+================================
+
+A later reading of the landed channel, its benches and its figures found the
+cases below. RV3 to RV5 are answered by the datasheet and the model, which are
+not built yet (signoff/pending, rows model and datasheet).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The 30 mismatch samples of gain_step ran at typical alone, so a
+       corner where mismatch and process add was never tried.
+     - Risks gain_step
+     - The locked row gain_step names all four corners, so the 30 samples
+       run at each.
+     - gain bench, 30 fixed-seed samples at tt, ss_cold, ss_hot and ff_hot,
+       on the extracted core.
+   * - RV2
+     - The stability bench built its own copy of the channel, which a change
+       to vga_channel.spice or vga_core.spice never reached, and which could
+       not see the drawn core's parasitics.
+     - Risks phase_margin
+     - The deck instantiates vga_core whole and breaks the A3 and A4 loops at
+       their outputs. A1's and A2's loops, inside the drawn core, are broken
+       in a probe copy that scripts/stability_deck.py types out of
+       vga_core.spice, and judged extracted by the row core_peaking.
+     - stability bench at every corner; tests/test_stability_deck.py fails
+       on a stale probe copy; row core_peaking of signoff/vga_core.toml on
+       the extracted core at every corner.
+   * - RV3
+     - The input impedance at code 10 is about 340 ohm, so the gain from a
+       50 ohm source is about 1.2 dB below the gain at the pin.
+     - Risks the datasheet's gain
+     - The datasheet defines gain at the pin and lists the input impedance
+       against code. Open until the datasheet is written.
+     - Not run yet.
+   * - RV4
+     - The register's self-checking bench and reset test run on the RTL
+       alone, so an unknown output of the synthesised flops after reset is
+       never seen.
+     - Risks logic_bench
+     - The logic bench runs again on the synthesised gate netlist. Open.
+     - Not run yet.
+   * - RV5
+     - Power spreads from 3.6 mW at ss_cold to 11.3 mW at ff_hot, and only
+       typical is bounded.
+     - Risks the datasheet's power
+     - The datasheet lists power at every corner and crossing. Open.
+     - Not run yet.
+   * - RV6
+     - With M1's and M2's gate nets swapped where vga_channel instantiates
+       the core, the output is inverted and every row still passes. An
+       inverted I or Q channel mirrors the spectrum of a zero-IF receiver.
+     - Risks the channel's function
+     - Project row gain_phase holds the phase of the gain at 1 MHz, code 10,
+       within 45 deg.
+     - thd bench at every corner. The planted fault core_gates_swapped
+       (swapped gates) read 172.3 deg at tt against -7.9 deg without it
+       (signoff sim, thd, schematic core).

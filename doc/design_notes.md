@@ -251,3 +251,52 @@ the tap string's steps were the same as at the corners within 0.0005 dB
 the -50 dB that the block bench aims at, and the A4 loop of opamp_loop has
 56.7 deg at ss with resistors low and 59.4 deg at ff hot at 1.62 V, both
 crossings, against the block's 60 deg aim (the channel's row is 55 deg).
+
+## 9 Drawn core
+
+The core is drawn by layout/vga_core.py, which places the triode-pair cell
+(layout/vga_triode_pair.py) between two placements of the op-amp cell
+(layout/vga_opamp.py), A1 mirrored about the core's vertical axis and A2 as
+drawn. The kit's devices are written by Magic's generators at build time. The
+core is 751.1 x 168.1 um (0.126 mm2), and its first assembly passed Magic's
+and KLayout's DRC and matched its schematic (`signoff run
+signoff/vga_core.toml --only drc,lvs,pex`). The failures below were met while
+drawing the two cells, each shown by the cell's own development configuration
+under benches/blocks/.
+
+**The 2.7 pF compensation capacitors could not be drawn as one device.**
+Magic's cap_mim_m3_1 generator stops at 30 um a side. Each is now two
+parallel 26.1 x 26.1 um halves, 2764.5 fF against 2766.1 fF. The long bias
+resistors are drawn as series units of one length: xrsr as six 40.9 um units
+(14.030 kohm against 14.033 kohm) and xrcn as three 37.18 um units
+(25.955 kohm against 25.956 kohm). opamp_noise read 3.19 nV/rtHz at tt before
+and after.
+
+**The 100 ohm unit of R4 could not be drawn at l = 0.5 um.** Magic's
+generator draws the 5.73 um unit at that length with its own poly.1a error,
+and l = 0.52 um, the first that passes, is 1.1 % high. It is now two units of
+2.31 um in parallel, 100.15 ohm against 100.17 ohm at 27 C. Its temperature
+coefficient now follows the 100 ohm source of vocm more closely
+(100.70 ohm at -40 C against 104.13 ohm before).
+
+**Two nets of the op-amp were open.** nrep and prep each join a gate to a
+drain inside one device group, and the gate bar and the drain bar lay on
+opposite sides of the devices. Every net that appears on both sides of a
+group is now also routed through the channel between the rows.
+
+**Spacing and area rules.** Resistor units side by side left their rpm
+layers 0.08 um apart (rpm.2 wants 0.84 um), via1 arrays at a pitch of twice
+the cut broke via.2, a met2-to-met4 stack left a met3 pad under its least
+area (m3.6), and contact rows centred on half-grid points put corners off the
+5 nm grid. The unit gap is 0.9 um, layout/kit.py takes the cut spacing into
+its default pitch and pads a stack's middle metals to their least area, and
+contact centres are snapped to the grid.
+
+**Latch-up spacing.** The 50 um pair fingers and 20 um sink fingers lay more
+than 15 um from a tap (LU.2, LU.3). Tap columns now cross the guard ring
+between the ABBA groups, and the tail is drawn as four seven-finger devices
+with taps between them, which LVS merges back to W = 952 um.
+
+**MIM spacing.** The o1 and o2 trunks lay 1.1 um from the Cf bottom plates
+(capm.2b wants 1.2 um, and Magic 1.34 um to the capm edge), so each Cf moved
+0.5 um outward.
