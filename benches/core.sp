@@ -4,10 +4,8 @@ embvga core bench
 * -----------------------------------------------------------------------------
 * The core is driven as the channel drives it, except that ao and an are held
 * at vcm, standing in for A4's output and virtual ground, so that o1 and o2
-* show A1's and A2's own closed loops. Peaking is the highest gain above the
-* 100 kHz gain, from a sweep up to 1 GHz.
-
-.include "spice/vga_channel.spice"
+* show A1's and A2's own closed loops. A3 is the drawn op-amp cell. Peaking is
+* the highest gain above the 100 kHz gain, from a sweep up to 1 GHz.
 
 vdd   vdd   0     {vdd}
 .include "benches/fixture/references.sp"
@@ -25,12 +23,21 @@ rg2   vg2s  g2    2k
 vao   ao    0     0.50
 van   an    0     0.50
 
+* Bias of each op-amp from one poly resistor off vdd. Its current falls at
+* ss_cold and rises at ff_hot much as the constant-gm bias block's does.
+xrb1  vdd   ib1m  0   sky130_fd_pr__res_high_po  w=1.41 l=500
+vib1  ib1m  ib1   0
+xrb2  vdd   ib2   0   sky130_fd_pr__res_high_po  w=1.41 l=500
+xrb3  vdd   ib3   0   sky130_fd_pr__res_high_po  w=1.41 l=500
+
 xcore in g1 g2 ao an dn dp out vocm vcm ib1 ib2 vdd 0 vga_core
-xa3   dp  dn  out ib3 vdd 0 vga_opamp_wired
-xbias ib1 ib2 ib3 ib4 vdd 0 vga_bias
+xa3   dp  dn  out ib3 vdd 0 vga_opamp
 
 .control
 set num_threads=1
+op
+let ib_ua = i(vib1) * 1e6
+echo "ib_ua = $&ib_ua"
 ac dec 40 100k 1g
 let t1 = db(v(xcore.o1)/v(in))
 let t2 = db(v(xcore.o2)/v(in))

@@ -149,6 +149,9 @@ def main():
     width, height = draw.size
     print(f"{out}: {width:.2f} x {height:.2f} um, {width * height / 1e6:.4f} mm2")
 
+    # the op-amp cell alone, with its own port labels, for its own checks
+    vga_opamp.main()
+
 
 if __name__ == "__main__":
     main()
