@@ -53,7 +53,8 @@ $(GAIN_REG_DIR)/gain_reg.spice: $(GAIN_REG_DIR)/gain_reg.v scripts/verilog_to_sp
 CORE_GDS    := $(BUILD)/gds/vga_core.gds
 CORE_SCRIPT := layout/vga_core.py layout/vga_opamp.py layout/vga_triode_pair.py layout/kit.py
 
-# the kit's devices are written by Magic at build time, then placed and routed
+# the kit's devices are written by Magic at build time, then placed and
+# routed; the same run writes the op-amp cell alone to build/gds/vga_opamp.gds
 layout: $(CORE_GDS)
 
 $(CORE_GDS): $(CORE_SCRIPT)
@@ -106,3 +107,38 @@ clean:
 # gain register through ORFS, with routed slacks and DRC count
 flow:
 	PDK_ROOT=$(PDK_ROOT) bash flow/run.sh
+
+# ---------------------------------------------------------------------------
+# Crossings
+# ---------------------------------------------------------------------------
+
+.PHONY: crossings
+
+CROSSINGS     := ff_cold_reshigh ff_hot_lowvdd ss_hot_reslow
+CROSSINGS_DIR := $(BUILD)/crossings
+CROSSINGS_RUN := benches/crossings.toml:gain benches/crossings.toml:noise \
+                 benches/crossings.toml:thd benches/crossings.toml:ac \
+                 benches/crossings.toml:stability benches/crossings.toml:startup \
+                 benches/crossings.toml:channel \
+                 benches/blocks/opamp.toml:opamp_cmrr \
+                 benches/blocks/tapstring.toml:tapstring_dc \
+                 benches/blocks/core.toml:bias_ramp \
+                 benches/blocks/core.toml:rprobe \
+                 benches/blocks/register.toml:register_tran
+CROSSINGS_SAMPLED := gain
+
+# each bench once at each crossing, three at a time, not part of CI
+crossings: rtl layout
+	@mkdir -p $(CROSSINGS_DIR)
+	@for run in $(CROSSINGS_RUN); do for corner in $(CROSSINGS); do \
+	  bench=$${run##*:}; samples=; \
+	  case " $(CROSSINGS_SAMPLED) " in *" $$bench "*) samples=" --samples 0";; esac; \
+	  echo "$${run%%:*} $$bench $$corner$$samples"; \
+	done; done > $(CROSSINGS_DIR)/runs
+	@rm -f $(CROSSINGS_DIR)/failed; status=0; xargs -P 3 -L 1 sh -c 'rm -rf $(CROSSINGS_DIR)/$$1-$$2; \
+	  signoff sim $$0 $$1 -j 1 --corner $$2 $$3 $$4 --out $(CROSSINGS_DIR)/$$1-$$2 \
+	  > $(CROSSINGS_DIR)/$$1-$$2.log 2>&1 || echo "$$1 $$2: a row missed or the run failed" >> $(CROSSINGS_DIR)/failed' \
+	  < $(CROSSINGS_DIR)/runs || status=1; \
+	while read config bench corner rest; do cat $(CROSSINGS_DIR)/$$bench-$$corner.log; done < $(CROSSINGS_DIR)/runs; \
+	if [ -s $(CROSSINGS_DIR)/failed ]; then cat $(CROSSINGS_DIR)/failed; status=1; fi; \
+	exit $$status

@@ -3,7 +3,9 @@ embvga op-amp common-mode rejection in the A3 configuration
 * opamp_cmrr.sp    common-mode gain of the A3 configuration
 * -----------------------------------------------------------------------------
 * Both resistor arms take the same input, so with matched units any output is
-* the op-amp's own common-mode error, times the noise gain of 7.
+* the op-amp's own common-mode error, times the noise gain of 7. R4's 100 ohm
+* pair of units sits in both feedback arms, where on the vocm side it stands
+* for the reference's source resistance, to keep the arms matched.
 
 .include "spice/vga_opamp.spice"
 .include "spice/vga_bias.spice"
@@ -14,12 +16,16 @@ xri1 c dn 0 sky130_fd_pr__res_high_po w=5.73 l=34
 xri2 c dn 0 sky130_fd_pr__res_high_po w=5.73 l=34
 xrf1 dn n1 0 sky130_fd_pr__res_high_po w=5.73 l=34
 xrf2 n1 n2 0 sky130_fd_pr__res_high_po w=5.73 l=34
-xrf3 n2 out 0 sky130_fd_pr__res_high_po w=5.73 l=34
+xrf3 n2 n3 0 sky130_fd_pr__res_high_po w=5.73 l=34
+xrf7 n3 out 0 sky130_fd_pr__res_high_po w=5.73 l=2.31
+xrf8 n3 out 0 sky130_fd_pr__res_high_po w=5.73 l=2.31
 xri3 c dp 0 sky130_fd_pr__res_high_po w=5.73 l=34
 xri4 c dp 0 sky130_fd_pr__res_high_po w=5.73 l=34
 xrf4 dp m1 0 sky130_fd_pr__res_high_po w=5.73 l=34
 xrf5 m1 m2 0 sky130_fd_pr__res_high_po w=5.73 l=34
-xrf6 m2 vocm 0 sky130_fd_pr__res_high_po w=5.73 l=34
+xrf6 m2 m3 0 sky130_fd_pr__res_high_po w=5.73 l=34
+xrf9 m3 vocm 0 sky130_fd_pr__res_high_po w=5.73 l=2.31
+xrf10 m3 vocm 0 sky130_fd_pr__res_high_po w=5.73 l=2.31
 vocm vocm 0 0.8
 xa3 dp dn out ib3 vdd 0 vga_opamp
 rl out 0 10k

@@ -32,15 +32,27 @@ iif    0      yf     dc 0 ac 0
 cf     yf     0      3p
 
 * -----------------------------------------------------------------------------
-* A3, difference amplifier, Ri 1 kohm, Rf 7 kohm, 2 pF || 10 kohm
+* A3, difference amplifier, Rf/Ri = 6, 2 pF || 10 kohm
 * -----------------------------------------------------------------------------
+* Ri is two 2 kohm units in parallel and Rf three in series, with R4's
+* 100 ohm pair on the inverting side and vocm's 100 ohm on the other, as in
+* the triode pair.
 xa3    p3     n3     x3     ib3    vdd    0      vga_opamp
 vs3    y3     x3     dc 0 ac 0
 ii3    0      y3     dc 0 ac 0
-xri3n  vcm    n3     0      sky130_fd_pr__res_high_po  w=5.73 l=16.35
-xrf3n  y3     n3     0      sky130_fd_pr__res_high_po  w=5.73 l=122
-xri3p  vcm    p3     0      sky130_fd_pr__res_high_po  w=5.73 l=16.35
-xrf3p  vocm   p3     0      sky130_fd_pr__res_high_po  w=5.73 l=122
+xri3na vcm    n3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xri3nb vcm    n3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3na n3     f3a    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nb f3a    f3b    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nc f3b    f3c    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nd f3c    y3     0      sky130_fd_pr__res_high_po  w=5.73 l=2.31
+xrf3ne f3c    y3     0      sky130_fd_pr__res_high_po  w=5.73 l=2.31
+xri3pa vcm    p3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xri3pb vcm    p3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pa p3     g3a    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pb g3a    g3b    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pc g3b    vocm3  0      sky130_fd_pr__res_high_po  w=5.73 l=34
+rocm3  vocm3  vocm   100
 xrl3   y3     0      0      sky130_fd_pr__res_high_po  w=1.41 l=42.2
 cl3    y3     0      2p
 
@@ -123,7 +135,7 @@ let tph = 180/pi*cph(tl)
 meas ac a3_loop_db find tdb at=100
 meas ac a3_fc when tdb=0 fall=1
 meas ac a3_phase find tph when tdb=0 fall=1
-let a3_gain_db = a3_loop_db + 20*log10(8)
+let a3_gain_db = a3_loop_db + 20*log10(7)
 let a3_pm_deg = 180 + a3_phase
 print a3_gain_db a3_pm_deg
 alter ii3 ac=0

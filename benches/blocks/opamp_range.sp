@@ -27,12 +27,12 @@ chi    outhi  0      3p
 tran 10n 4u
 meas tran lo_tail find v(xlo.tail) at=4u
 meas tran lo_mirror find v(xlo.mirror) at=4u
-meas tran lo_ngate find v(xlo.ngate) at=4u
+meas tran lo_fold find v(xlo.fold) at=4u
 meas tran lo_out find v(outlo) at=4u
 meas tran hi_tail find v(xhi.tail) at=4u
 meas tran hi_out find v(outhi) at=4u
 meas tran hi_vdd find v(vdd) at=4u
-let low_pair_vsd = min(lo_tail - lo_mirror, lo_tail - lo_ngate)
+let low_pair_vsd = min(lo_tail - lo_mirror, lo_tail - lo_fold)
 let low_offset_mv = (lo_out - 0.40)*1000
 let high_tail_vsd = hi_vdd - hi_tail
 let high_offset_mv = (hi_out - 0.80)*1000

@@ -21,15 +21,24 @@ xlibx3 ibx3   ibx3   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 
 xlibx4 ibx4   ibx4   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * -----------------------------------------------------------------------------
-* A3, one arm stepped by 20 mV, Ri 1 kohm, Rf 7 kohm, 2 pF || 10 kohm
+* A3, one arm stepped by 20 mV, Rf/Ri = 6 as in the triode pair, 2 pF || 10 kohm
 * -----------------------------------------------------------------------------
 vo1    o1     0      0.5
 vo2    o2     0      pwl(0 0.5 1u 0.5 1.001u 0.52)
 xa3    p3     n3     out3   ib3    vdd    0      vga_opamp
-xri3n  o1     n3     0      sky130_fd_pr__res_high_po  w=5.73 l=16.35
-xrf3n  out3   n3     0      sky130_fd_pr__res_high_po  w=5.73 l=122
-xri3p  o2     p3     0      sky130_fd_pr__res_high_po  w=5.73 l=16.35
-xrf3p  vocm   p3     0      sky130_fd_pr__res_high_po  w=5.73 l=122
+xri3na o1     n3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xri3nb o1     n3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3na n3     f3a    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nb f3a    f3b    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nc f3b    f3c    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nd f3c    out3   0      sky130_fd_pr__res_high_po  w=5.73 l=2.31
+xrf3ne f3c    out3   0      sky130_fd_pr__res_high_po  w=5.73 l=2.31
+xri3pa o2     p3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xri3pb o2     p3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pa p3     g3a    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pb g3a    g3b    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pc g3b    vocm3  0      sky130_fd_pr__res_high_po  w=5.73 l=34
+rocm3  vocm3  vocm   100
 xrl3   out3   0      0      sky130_fd_pr__res_high_po  w=1.41 l=42.2
 cl3    out3   0      2p
 
@@ -37,7 +46,7 @@ cl3    out3   0      2p
 * A1, drive stepped by 0.2 V through 1.4 kohm, R and Cf, Ri to 0.55 V
 * -----------------------------------------------------------------------------
 * The drive step is ten times the A3 arm step so that both outputs move by
-* a similar 0.13 to 0.14 V.
+* a similar 0.12 to 0.13 V.
 vdrv   drive  0      pwl(0 0.5 1u 0.5 1.001u 0.7)
 xa1    vcm    n1     out1   ib1    vdd    0      vga_opamp
 xrin1  drive  n1     0      sky130_fd_pr__res_high_po  w=5.73 l=23.4

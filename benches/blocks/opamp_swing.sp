@@ -20,14 +20,24 @@ xbias  ib3    ib1    ibx3   ibx4   vdd    0      vga_bias
 xlibx3 ibx3   ibx3   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlibx4 ibx4   ibx4   0      0      sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* A3, differential drive of 85.7 mV peak at o2 - o1
-vo1    o1     0      sin(0.5 -0.042857 1meg)
-vo2    o2     0      sin(0.5  0.042857 1meg)
+* A3, differential drive of 100 mV peak at o2 - o1, Rf/Ri = 6 as in the
+* triode pair
+vo1    o1     0      sin(0.5 -0.05 1meg)
+vo2    o2     0      sin(0.5  0.05 1meg)
 xa3    p3     n3     out3   ib3    vdd    0      vga_opamp
-xri3n  o1     n3     0      sky130_fd_pr__res_high_po  w=5.73 l=16.35
-xrf3n  out3   n3     0      sky130_fd_pr__res_high_po  w=5.73 l=122
-xri3p  o2     p3     0      sky130_fd_pr__res_high_po  w=5.73 l=16.35
-xrf3p  vocm   p3     0      sky130_fd_pr__res_high_po  w=5.73 l=122
+xri3na o1     n3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xri3nb o1     n3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3na n3     f3a    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nb f3a    f3b    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nc f3b    f3c    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3nd f3c    out3   0      sky130_fd_pr__res_high_po  w=5.73 l=2.31
+xrf3ne f3c    out3   0      sky130_fd_pr__res_high_po  w=5.73 l=2.31
+xri3pa o2     p3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xri3pb o2     p3     0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pa p3     g3a    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pb g3a    g3b    0      sky130_fd_pr__res_high_po  w=5.73 l=34
+xrf3pc g3b    vocm3  0      sky130_fd_pr__res_high_po  w=5.73 l=34
+rocm3  vocm3  vocm   100
 xrl3   out3   0      0      sky130_fd_pr__res_high_po  w=1.41 l=42.2
 cl3    out3   0      2p
 
