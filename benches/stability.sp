@@ -53,6 +53,7 @@ cw7 dp vss 20f
 xpair in g1 g2 s1 s2 o1 o2 dn dp out vocm an ao body vdd vss vga_triode_pair
 xa1 ao s1 o1_drive ib1 vdd vss vga_opamp
 xa2 ao s2 o2_drive ib2 vdd vss vga_opamp
+xc8 an ao sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends vga_core_probe
 
 .subckt vga_channel_inner in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd vss o1_drive o1 o2_drive o2

@@ -22,7 +22,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # cell as drawn, so both see the pair on their port side.
 
 GAP        = 24.0      # op-amp port edge to the pair
-PAIR_Y     = 10.0      # pair lifted over the vss rail and the ao trunk
+PAIR_Y     = 26.0      # pair lifted over the vss rail, the ao trunk and C8
+TOP_MARGIN = 6.0       # pair's north edge to the core's
 RAIL       = 3.0       # vdd and vss rails, as the op-amp's own
 TRUNK_Y    = 6.0       # ao trunk under the pair
 TRUNK      = 0.8
@@ -37,7 +38,15 @@ PAIR_PORT = {"inn": "s", "out": "o"}
 # pair ports that leave the core at its north or south edge
 NORTH = ("g1", "body", "in", "g2")
 SOUTH = ("out", "dn", "an", "vocm", "dp")
-VSS_STRAPS = (5.0, 40.0, 75.0, 105.0)      # pair ring to the vss rail, from the pair's west edge
+VSS_STRAPS = (5.0, 31.0, 75.0, 105.0)      # pair ring to the vss rail, from the pair's west edge
+
+# C8, A4's feedback capacitor, under the pair just west of the an port
+C8 = ("sky130_fd_pr__cap_mim_m3_1", {"w": 16, "l": 16})
+C8_SPACE   = 2.0       # bottom plate to the an riser
+C8_Y       = 15.5      # centre
+C8_HALF    = 8.93      # bottom plate half width, from the generator
+C8_TAB_X   = -6.0      # bottom plate tab down to the trunk, from the centre
+C8_TOP     = 8.535     # top plate met4 edge, east once turned by 180 deg
 LABEL_LAYERS = ((67, 5), (68, 5), (69, 5), (70, 5), (71, 5))
 
 
@@ -64,6 +73,7 @@ def draw(layout, device_folder):
 
     opamp_width, opamp_height = opamp.dbbox().width(), opamp.dbbox().height()
     pair_width, pair_height = pair.dbbox().width(), pair.dbbox().height()
+    c8 = kit.load(layout, kit.generate({"core_c8": C8}, Path(device_folder) / "core")["core_c8"])
 
     cell = layout.create_cell(CELL)
     c = kit.Canvas(layout, cell)
@@ -73,7 +83,7 @@ def draw(layout, device_folder):
     pair_x = a1_edge + GAP
     a2_edge = pair_x + pair_width + GAP
     width = a2_edge + opamp_width
-    top = opamp_height
+    top = max(opamp_height, PAIR_Y + pair_height + TOP_MARGIN)
     c.place(opamp, a1_edge, 0.0, mirror=True)
     c.place(pair, pair_x, PAIR_Y)
     c.place(opamp, a2_edge, 0.0)
@@ -87,6 +97,9 @@ def draw(layout, device_folder):
     for metal in ("met1", "met2"):
         c.box(metal, 0.0, 0.0, width, RAIL)
     c.box("met2", 0.0, top - RAIL, width, top)
+    for left, right in ((0.0, a1_edge), (a2_edge, width)):
+        for metal in ("met1", "met2"):
+            c.box(metal, left, opamp_height - RAIL, right, top)
     for offset in VSS_STRAPS:
         c.box("met1", pair_x + offset - 1.0, RAIL - 0.5, pair_x + offset + 1.0, PAIR_Y + 0.6)
     _, x, y = at_pair("vdd")
@@ -99,6 +112,16 @@ def draw(layout, device_folder):
     c.box("met3", ao_x - RUN / 2, 0.0, ao_x + RUN / 2, ao_y)
     c.via("via2", ao_x, TRUNK_Y)
     c.label("met3", "ao", ao_x, 0.5)
+
+    # C8 across R8, turned so that its top plate faces the an riser
+    _, an_x, _ = at_pair("an")
+    c8_x = an_x - RUN / 2 - C8_SPACE - C8_HALF
+    c.place(c8, c8_x, C8_Y, rotation=180)
+    tab = c8_x + C8_TAB_X
+    c.box("met3", tab - RUN / 2, TRUNK_Y - RUN / 2, tab + RUN / 2, C8_Y)
+    c.via("via2", tab, TRUNK_Y)
+    c.box("met4", c8_x + C8_TOP - 1.0, C8_Y - 0.5, an_x + 0.3, C8_Y + 0.5)
+    c.via("via3", an_x, C8_Y)
 
     # op-amp ports across the gaps
     for side, edge, direction in (("1", a1_edge, 1), ("2", a2_edge, -1)):
