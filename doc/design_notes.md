@@ -300,3 +300,114 @@ with taps between them, which LVS merges back to W = 952 um.
 **MIM spacing.** The o1 and o2 trunks lay 1.1 um from the Cf bottom plates
 (capm.2b wants 1.2 um, and Magic 1.34 um to the capm edge), so each Cf moved
 0.5 um outward.
+
+## 10 Crossings
+
+The crossings pair fast devices with high resistors and capacitors, or slow
+devices with low ones, at the lowest supply of 1.62 V. They are
+ff_cold_reshigh (ff, high, -40 C), ff_hot_lowvdd (ff, low, 85 C) and
+ss_hot_reslow (ss, low, 85 C). Every figure below comes from one run of
+`make crossings` with the schematic core, before the extracted core entered
+the channel configuration. It ran the channel benches through
+benches/crossings.toml and the shortest bench of each block through
+benches/blocks/*.toml, the gain bench without mismatch samples.
+
+### 10.1 Channel
+
+The channel benches read as follows. A row marked "at tt" is specified at
+typical alone, so its crossing figure is recorded and not judged.
+
+| bench | row and limit | ff_cold_reshigh | ff_hot_lowvdd | ss_hot_reslow |
+|---|---|---|---|---|
+| gain | gain_step, 1.6 to 2.4 dB | 1.939 to 1.999 dB | 1.937 to 2.045 dB | 1.934 to 2.029 dB |
+| gain | gain_full_scale, 11 to 13 dB at tt | 16.43 dB | 7.62 dB | 7.39 dB |
+| noise | noise, 35 nV/rtHz | 12.5 nV/rtHz | 30.6 nV/rtHz | 30.7 nV/rtHz |
+| thd | thd, 1 % | 0.56 % | 0.37 % | 0.40 % |
+| thd | gain_phase, -45 to +45 deg | -12.4 deg | -6.0 deg | -5.7 deg |
+| ac | bandwidth, 5 MHz | 7.86 MHz | 19.7 MHz | 21.2 MHz |
+| stability | phase_margin, 55 deg | 65.9 deg (A4, code 10) | 59.4 deg (A4, code 10) | 56.8 deg (A4, code 10) |
+| startup | startup_time, 20 us | 9.46 us | 9.26 us | 9.32 us |
+| startup | startup_current, 5 uA | 6.57 uA | 14.6 uA | 14.8 uA |
+| channel | channel_span, 18 to 22 dB | 19.78 dB | 19.92 dB | 19.85 dB |
+| channel | channel_gain, 11 to 13 dB at tt | 16.33 dB | 7.58 dB | 7.34 dB |
+| channel | power, 8 mW at tt | 3.73 mW | 8.23 mW | 8.07 mW |
+
+Every row that applies at every corner holds at the three crossings. The
+weakest loop at each crossing is A4 at code 10. The other loops read at
+least 64.5 deg (A1), 62.3 deg (A2) and 76.2 deg (A3), all at ss_hot_reslow.
+
+**A4 keeps 1.8 deg over the phase-margin row at ss_hot_reslow.** Low
+resistors raise the constant-gm reference to 14.8 uA against 10.2 uA at tt,
+and low capacitors shrink the Miller capacitors, so the op-amp's unity-gain
+frequency rises and the A4 loop crosses at 45 MHz against 35 MHz at tt
+(stability). A4's inverting input carries the gate capacitance of the large
+input pair against Ri || Rf of 1 kohm, and unlike A1 and A2, whose R has Cf
+across it, A4's feedback resistor R8 has no capacitor. With a 0.5 pF MIM
+capacitor, the size of Cf, across R8, the stability bench read 63.4 deg for
+A4 at ss_hot_reslow, and the other loops moved by less than 0.3 deg. The
+other benches were not run with it. The op-amp block bench shows the same
+weakness, with 57.6 deg on its A4 loop (opamp_loop, ss_hot_reslow).
+
+**Power rises above the typical limit at the hot crossings.** The channel
+draws 8.23 mW at ff_hot_lowvdd and 8.07 mW at ss_hot_reslow, against 8 mW,
+which the specification sets at typical alone, so no row is missed. Every
+op-amp mirrors the bias reference, which reads 14.6 to 14.8 uA there against
+10.2 uA at tt (bias_ramp), because a constant-gm reference sets its current
+by the resistor and the mobility, both low at these crossings.
+
+**Full-scale gain reaches 16.4 dB at ff_cold_reshigh.** Gain follows
+mobility and R, both high at -40 C with high resistors, so this crossing sits
+0.5 dB above ss_cold. The output then swings from 0.155 V to 1.444 V for
+100 mV peak at the pin (thd, ff_cold_reshigh), at the 0.15 V headroom of the
+swing budget, and THD stays at 0.56 %.
+
+### 10.2 Blocks
+
+The shortest bench of each block reads as follows at the crossings. The op-amp
+figures come from the corrected A3 placement (section 10.3).
+
+| block | bench | ff_cold_reshigh | ff_hot_lowvdd | ss_hot_reslow |
+|---|---|---|---|---|
+| op-amp | opamp_cmrr, 100 kHz and 1 MHz | -55.5 and -47.2 dB | -50.9 and -48.0 dB | -55.9 and -49.7 dB |
+| tap string | tapstring_dc, steps | 1.986 to 2.013 dB | 1.986 to 2.013 dB | 1.986 to 2.013 dB |
+| tap string | tapstring_dc, string current | 14.1 uA | 17.9 uA | 17.9 uA |
+| bias | bias_ramp, reference at the end | 6.57 uA | 14.6 uA | 14.8 uA |
+| triode pair | rprobe, 2 kohm and 100 ohm units | 2216 and 113.1 ohm | 1764 and 88.9 ohm | 1757 and 88.5 ohm |
+| register | register_tran, errors | 0 | 0 | 0 |
+
+The triode pair's own bench, triode_probe, prints a table and no figure, so
+rprobe stands in for that block.
+
+### 10.3 Op-amp block benches in the channel's A3 placement
+
+The A3 placements of opamp_loop, opamp_offset, opamp_settle and opamp_swing
+now use the triode pair's resistors: Ri as two 2 kohm units in parallel, Rf
+as three in series plus R4's 100 ohm pair, and vocm through 100 ohm, so
+Rf/Ri = 6 where they had 7.5. opamp_cmrr carries the 100 ohm pair in both
+arms, and opamp_range reads the pair's Vsd at its drains (mirror and fold)
+where it read the output gate. The figures below are at tt and at the
+crossings.
+
+| bench | figure | tt | ff_cold_reshigh | ff_hot_lowvdd | ss_hot_reslow |
+|---|---|---|---|---|---|
+| opamp_loop | A3 DC gain | 77.5 dB | 76.5 dB | 74.1 dB | 76.9 dB |
+| opamp_loop | A3 phase margin | 79.1 deg | 81.6 deg | 74.7 deg | 74.7 deg |
+| opamp_range | pair Vsd at 0.40 V input | 0.62 V | 0.70 V | 0.38 V | 0.54 V |
+| opamp_swing | A3 THD at 0.6 V peak | 0.043 % | 0.106 % | 0.318 % | 0.242 % |
+| opamp_offset | A3 input offset | -0.44 mV | -0.25 mV | -0.72 mV | -0.44 mV |
+
+With the output gate in its place, opamp_range had read 0.20 V at
+ff_hot_lowvdd, which understated the pair's headroom by almost half.
+
+### 10.4 A4's loop on the extracted core
+
+With the drawn core in place, A4's loop read 55.4 deg at code 10 at
+ss_hot_reslow (stability through benches/crossings.toml, extracted core),
+1 deg below the schematic's 56.8 deg and 0.4 deg over the row. A4's inverting
+input carries the gate capacitance of its 1200/0.5 input pair against
+Ri || Rf, and R8 had nothing across it. C8, a 16 x 16 um MIM capacitor of
+0.5 pF across R8, is now drawn in the core under the pair, with its bottom
+plate on ao so that its substrate capacitance is driven rather than on the
+summing node. The same run then read 62.4 deg for A4 and 62.4 to 76.5 deg
+over all loops and codes, and 68.6 deg worst at ff_hot (stability, extracted
+core). The core grew from 168.1 to 176.0 um in height.
