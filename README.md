@@ -29,17 +29,26 @@ pfet_01v8_lvt input pair, biased from a constant-gm reference with start-up.
      |                                            |
  [tap string + TGs] <-------- sel[10:0] ------ [gain_reg]
      | vgc = VG+Vc
-     +-- M1 --(s1)--[A1, R]--o1--+
- in -+                            [A3, Ri, Rf]--- out (2 pF || 10 k to vss)
-(50R)+-- M2 --(s2)--[A2, R]--o2--+      |
-     |   | VG = vg_lo 1.25 V           vocm 0.80 V
-     +--[A4, Rinv x2]-- vcm - v --> + inputs of A1, A2
+   +=|===== vga_core, drawn: 751 x 176 um =====+
+   # +-- M1 --(s1)--[A1, R]--o1--+             #
+ in -+                           +-- Ri, Rf ---#--[A3]--- out (2 pF || 10 k to vss)
+(50R)+-- M2 --(s2)--[A2, R]--o2--+             #    |
+   # |   | VG = vg_lo 1.25 V                   #   vocm 0.80 V
+   +=|=========================================+
+     +--[A4] (R7, R8 and C8 drawn in the core)-- vcm - v --> + inputs of A1, A2
  [bias: constant-gm + start-up] --> ib to A1..A4
 ```
 
 The blocks below are each one hand-written SPICE subcircuit, except the
 register, which is synthesised to sky130_fd_sc_hd cells and simulated as
-transistors in the top level.
+transistors in the top level. The core (M1, M2, R1 to R8, Cf1, Cf2, C8, A1
+and A2) is drawn, and every bench of the channel simulates its netlist as
+extracted from the layout. A3, A4, the tap string and the bias stay
+schematic. The picture below, written by `make picture`, shows the core with
+A1 on the left, the pair with its resistors and capacitors in the middle,
+and A2 on the right.
+
+![drawn core](doc/vga_core_layout.png)
 
 | block | file |
 |---|---|
@@ -48,6 +57,7 @@ transistors in the top level.
 | tap string and switches | spice/vga_tap_string.spice |
 | constant-gm bias | spice/vga_bias.spice |
 | core (pair, A1, A2) | spice/vga_core.spice |
+| drawn core, its two cells and the kit helpers | layout/vga_core.py, layout/vga_opamp.py, layout/vga_triode_pair.py, layout/kit.py |
 | analog channel | spice/vga_channel.spice |
 | top with the register | spice/embvga.spice |
 | gain register | rtl/gain_reg.sv |
@@ -107,8 +117,8 @@ yet.
 ## 3 Use
 
 The project needs the `signoff` command, the project's tested sign-off tool,
-with ngspice, Yosys and Icarus Verilog on the PATH and the SKY130 PDK under
-PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is signed off.
+with ngspice, Yosys, Icarus Verilog, Magic, Netgen and KLayout on the PATH and
+the SKY130 PDK under PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which
 lists every row not yet met and every part not yet built.
 
@@ -116,24 +126,38 @@ Each bench of the channel, once at the typical corner, with its figures:
 
     make typical
 
-The tests, which are what CI runs after building the register from source:
+The drawn core, written to build/gds/vga_core.gds (Magic's generators write
+the kit's devices, and the klayout.db scripts place and route them):
+
+    make layout
+
+The tests, which are what CI runs after building the register and the layout
+from source:
 
     make test
 
-`make test` runs the measurement tests with pytest and then
-`signoff run signoff/embvga.toml`. The Python measurements need numpy; CI
-installs numpy, scipy and pytest in a virtual environment.
+`make test` runs the measurement tests with pytest, then
+`signoff run signoff/vga_core.toml` (DRC, LVS, extraction and the core's own
+row) and `signoff run signoff/embvga.toml` (every row of the channel, on the
+extracted core). The Python measurements need numpy and the layout scripts
+the klayout module; CI installs numpy, scipy, pytest and klayout in a virtual
+environment.
+
+Each channel bench once at the three crossings of the corners, outside CI:
+
+    make crossings
 
 ## 4 Layout of the project
 
 | folder | contents |
 |---|---|
 | spice/ | the circuits |
+| layout/ | klayout.db scripts of the drawn core and its picture |
 | rtl/, tb/ | the gain register and its self-checking testbench |
 | benches/ | ngspice decks of every bench, and benches/blocks/ for block design |
 | embvga/ | measurements run after the benches (THD, gain, noise shares) |
-| scripts/ | synthesis, netlist writer and the settle deck generator |
+| scripts/ | synthesis, netlist writer, and the settle and stability deck generators |
 | flow/ | the register's OpenROAD flow on sky130hd |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
 | tests/ | measurement tests, planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the picture of the drawn core (written by make picture) |
