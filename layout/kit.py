@@ -11,6 +11,7 @@ import klayout.db as db
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "sky130A/libs.tech/magic/sky130A.magicrc"
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 # -----------------------------------------------------------------------------
 # Layers
@@ -104,6 +105,19 @@ def load(layout, path):
     source.read(str(path))
     cell = layout.create_cell(name)
     cell.copy_tree(source.cell(name))
+    return cell
+
+
+def build(draw, folder):
+    """A new layout holding what draw(layout, device_folder) builds, written to build/gds."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = draw(layout, BUILD / "devices" / folder)
+    out = BUILD / "gds" / f"{cell.name}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = cell.dbbox()
+    print(f"{out}: {box.width():.2f} x {box.height():.2f} um")
     return cell
 
 

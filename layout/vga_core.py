@@ -5,15 +5,12 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 import vga_opamp  # noqa: E402
 import vga_triode_pair  # noqa: E402
 
 CELL = "vga_core"
-ROOT = Path(__file__).resolve().parent.parent
 
 # -----------------------------------------------------------------------------
 # Floorplan, um
@@ -158,19 +155,11 @@ def draw(layout, device_folder):
 
     c.label("met2", "vdd", width / 2, top - RAIL / 2)
     c.label("met2", "vss", width / 2, RAIL / 2)
-    draw.size = (width, top)
     return cell
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout, ROOT / "build/devices")
-    out = ROOT / "build/gds" / f"{CELL}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    width, height = draw.size
-    print(f"{out}: {width:.2f} x {height:.2f} um, {width * height / 1e6:.4f} mm2")
+    kit.build(draw, "")
 
     # the op-amp cell alone, with its own port labels, for its own checks
     vga_opamp.main()

@@ -423,27 +423,17 @@ class Opamp:
             if net in PORTS:
                 c.label("met2", net, 1, y)
                 PINS[net] = ("met2", (0, y - WIRE / 2, 2, y + WIRE / 2))
-        self.size = (width, height)
         return self.cell
 
 
 def draw(layout, device_folder):
     opamp = Opamp(layout, device_folder)
     cell = opamp.draw()
-    draw.size = opamp.size
     return cell
 
 
 def main():
-    root = Path(__file__).resolve().parent.parent
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout, root / "build/devices/opamp")
-    out = root / "build/gds" / f"{CELL}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    width, height = draw.size
-    print(f"{cell.name}: {width:.2f} x {height:.2f} um")
+    kit.build(draw, "opamp")
     for net, (metal, box) in PINS.items():
         print(f"  {net:4s} {metal} " + " ".join(f"{value:.2f}" for value in box))
 

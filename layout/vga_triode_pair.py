@@ -11,7 +11,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 
 CELL = "vga_triode_pair"
-ROOT = Path(__file__).resolve().parent.parent
 
 # -----------------------------------------------------------------------------
 # Kit devices
@@ -433,14 +432,7 @@ def draw(layout, device_folder):
 
 
 def main():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = draw(layout, ROOT / "build/devices/pair")
-    out = ROOT / "build/gds" / f"{CELL}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    box = cell.dbbox()
-    print(f"{out}: {box.width():.3f} x {box.height():.3f} um")
+    kit.build(draw, "pair")
 
 
 if __name__ == "__main__":
