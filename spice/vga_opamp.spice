@@ -49,8 +49,8 @@ xtail   tail     pbias    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=952  l=2 
 
 * pair
 * Bodies on vdd raise Vsg by about 0.1 V at 0.4 V common mode, which keeps
-* the pair out of triode at ff and 85 C. The inn drain keeps the node name
-* mirror because opamp_range reads it.
+* the pair out of triode at ff and 85 C. opamp_range reads the drain nodes
+* mirror and fold by name.
 xinn    mirror   inn      tail     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1200 l=0.5  nf=24 ad=174   as=188.5 pd=1212  ps=1262  $ W*L 600 um2, near weak inversion for gm
 xinp    fold     inp      tail     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1200 l=0.5  nf=24 ad=174   as=188.5 pd=1212  ps=1262
 

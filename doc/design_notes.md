@@ -242,7 +242,9 @@ common-mode error at 1 MHz and was made smaller.
 **A narrow PMOS output device starved the drive at the slow corners.** It was
 widened to 100/0.5 once a lower cascode-branch current freed headroom.
 
-At the three crossings the block benches read 74.5 to 77.4 dB of gain,
+At the three crossings the block benches, which then built A3 at
+Rf/Ri = 7.5 (section 10.3 has the channel's placement), read 74.5 to
+77.4 dB of gain,
 opamp_cmrr at -51.1 to -56.0 dB at 100 kHz and 3.17 to 3.30 nV/rtHz, and
 the tap string's steps were the same as at the corners within 0.0005 dB
 (tapstring_dc).
