@@ -262,9 +262,18 @@ The core is drawn by layout/vga_core.py, which places the triode-pair cell
 drawn. The kit's devices are written by Magic's generators at build time. The
 core is 751.1 x 168.1 um (0.126 mm2), and its first assembly passed Magic's
 and KLayout's DRC and matched its schematic (`signoff run
-signoff/vga_core.toml --only drc,lvs,pex`). The failures below were met while
-drawing the two cells, each shown by the cell's own development configuration
-under benches/blocks/.
+signoff/vga_core.toml --only drc,lvs,pex`). Cf1 and Cf2 sit in one row on
+either side of the R1/R2 array, each next to its own side's trunk, mirrored
+about the core's axis.
+
+The extracted netlist (`signoff extract signoff/vga_core.toml vga_core`,
+build/extracted/vga_core.spice) was read before the mismatch run was trusted.
+M1 and M2 stay four devices each of 6.25/5, every R1 to R8 unit stays its own
+instance, no device carries m=, and the dummies appear with every terminal on
+one net (body for the fingers, vss for the resistor units).
+
+The failures below were met while drawing the two cells, each shown by the
+cell's own development configuration under benches/blocks/.
 
 **The 2.7 pF compensation capacitors could not be drawn as one device.**
 Magic's cap_mim_m3_1 generator stops at 30 um a side. Each is now two
