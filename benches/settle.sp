@@ -83,8 +83,10 @@ set num_threads=1
 * The kit's flip-flops missed clock edges under trap with the default
 * truncation tolerance, so gear with trtol=1 is used.
 option method=gear trtol=1
+* A 2 ns step limit gave every level the same to seven digits as 1 ns, at
+* tt and ff_hot with the extracted core, in little more than half the time.
 save v(out)
-tran 1n 42150.0n 0 1n
+tran 2n 42150.0n 0 2n
 
 * static and change levels
 meas tran plus10 avg v(out) from=1700.0n to=1900.0n

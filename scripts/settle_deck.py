@@ -162,8 +162,10 @@ def deck():
     write("* The kit's flip-flops missed clock edges under trap with the default")
     write("* truncation tolerance, so gear with trtol=1 is used.")
     write("option method=gear trtol=1")
+    write("* A 2 ns step limit gave every level the same to seven digits as 1 ns, at")
+    write("* tt and ff_hot with the extracted core, in little more than half the time.")
     write("save v(out)")
-    write(f"tran 1n {ns(stop)} 0 1n")
+    write(f"tran 2n {ns(stop)} 0 2n")
     write("")
     write("* static and change levels")
     for name, start, end in measures:

@@ -451,3 +451,25 @@ The block benches read as in section 10.2 (opamp_cmrr -50.9 to -55.9 dB at
 the typical limit reads 30.6 and 30.7 nV/rtHz at the two hot crossings, and
 power 8.25 and 8.06 mW, both limits that the specification sets at typical
 alone.
+
+## 11 Run time with the extracted core
+
+The extracted core holds A1 and A2 finger by finger, 352 MOSFET instances
+against 84 in the schematic, so every transient with the core got slower. A
+whole .ci/run on a clean clone took 43 min 23 s: the settle bench ran 23 min a
+corner, and the start-up fault reran the channel's startup bench, about 7 min
+a run, at every corner after the rows.
+
+**Settle bench.** With the step limit raised from 1 ns to 2 ns under gear with
+trtol=1, every static, change and step figure of the settle bench read the
+same to seven digits at tt and ff_hot (signoff sim on a copy of the deck,
+extracted core), in 14.5 and 15 min against 23 min. The deck now uses 2 ns,
+and the bench is listed first so that it starts first.
+
+**Start-up fault.** The fault startup_pullup_off now aims at the row
+bias_start_current of a new short bench, benches/bias.sp, which starts the
+bias block alone into its op-amp bias diodes on the same 10 us ramp. It read
+6.49 to 15.43 uA and 9.30 to 9.50 us over the four corners, as the channel's
+startup bench does, and 0.08 nA at ss_cold with the fault (signoff sim, bias
+bench). The channel's startup rows are unchanged and still run at every
+corner.
