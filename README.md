@@ -78,41 +78,51 @@ The pins of the top level are listed below.
 
 ## 2 Results
 
-The figures below come from one run of .ci/run on a clean clone, whose
-`signoff run signoff/embvga.toml` simulated the schematic (every block as
-transistors, the register synthesised to
-sky130_fd_sc_hd cells), over the corners tt (1.80 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). None comes from an
-extracted layout yet, and none from a model. The worst value over the
-corners is given, with its corner.
+The figures below come from one run of .ci/run on a clean clone (commit
+7c1a03a, 25 min 32 s). Its `signoff run signoff/embvga.toml` simulated the
+whole channel with the core as extracted from its layout (capacitance only)
+and every other block as transistors, the register synthesised to
+sky130_fd_sc_hd cells, over the corners tt (1.80 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Rows marked
+"extracted core" are judged with the drawn core in place, and A3, A4, the tap
+string and the bias are schematic in every one of them. None comes from a
+model. The worst value over the corners is given, with its corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| gain step, 30 samples | 1.6 to 2.4 dB | 1.81 dB (highest 2.18 dB) | tt, sample 6 | schematic | met |
-| full-scale gain | 11 to 13 dB at tt | 11.47 dB | tt | schematic | met |
-| input noise at 1 MHz, typical | 30 nV/rtHz | 20.2 nV/rtHz | tt | schematic | met on the schematic, extracted core pending |
-| input noise at 1 MHz | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot | schematic | met on the schematic, extracted core pending |
-| THD, 100 mV peak at the pin, 1 MHz | 1 % | 0.57 % | ss_cold | schematic | met |
-| -3 dB bandwidth | 5 MHz | 7.8 MHz | ss_cold | schematic | met on the schematic, extracted core pending |
-| settling 1 us after a code change | 0.1 dB | 0.00006 dB | ss_hot | schematic | met |
-| static steps through the register (own row) | 1.6 to 2.4 dB | 1.86 dB (highest 2.05 dB) | ss_cold | schematic | met |
-| phase margin, every loop and code | 55 deg | 62.5 deg | ff_hot | schematic | met |
-| start-up time, 10 us ramp | 20 us | 9.5 us | ss_cold | schematic | met |
-| bias current after start-up | 5 uA | 6.5 uA | ss_cold | schematic | met |
-| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.41 dB | tt | schematic | met |
-| span from code 0 to code 10 | 18 to 22 dB | 19.66 dB (highest 19.96 dB) | ss_hot | schematic | met |
-| power | 8 mW at tt | 6.62 mW | tt | schematic | met |
-| output offset, 3 sigma (stretch) | 50 mV | -32.9 mV | tt | schematic | met |
+| gain step, 30 samples at each corner | 1.6 to 2.4 dB | 2.32 dB (lowest 1.83 dB) | ff_hot, sample 25 | extracted core | met |
+| full-scale gain | 11 to 13 dB at tt | 11.47 dB | tt | extracted core | met |
+| input noise at 1 MHz, typical | 30 nV/rtHz | 20.2 nV/rtHz | tt | extracted core | met |
+| input noise at 1 MHz | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot | extracted core | met |
+| THD, 100 mV peak at the pin, 1 MHz | 1 % | 0.61 % | ss_cold | extracted core | met |
+| phase of the gain at 1 MHz (own row) | -45 to 45 deg | -12.8 deg | ss_cold | extracted core | met |
+| -3 dB bandwidth | 5 MHz | 7.7 MHz | ss_cold | extracted core | met |
+| settling 1 us after a code change | 0.1 dB | 0.00006 dB | ss_hot | extracted core | met |
+| static steps through the register (own row) | 1.6 to 2.4 dB | 1.86 dB (highest 2.05 dB) | ss_cold | extracted core | met |
+| phase margin, every loop and code | 55 deg | 68.6 deg | ff_hot | extracted core for A3 and A4, schematic probe copy for A1 and A2 | met |
+| A1 and A2 closed-loop peaking, code 10 (own row, core alone) | 0.8 dB | 0.44 dB | ff_hot | extracted core | met |
+| start-up time, 10 us ramp | 20 us | 9.5 us | ss_cold | extracted core | met |
+| bias current after start-up | 5 uA | 6.5 uA | ss_cold | extracted core | met |
+| bias block start-up alone (own rows) | 20 us, 5 uA | 9.5 us, 6.5 uA | ss_cold | schematic | met |
+| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.41 dB | tt | extracted core | met |
+| span from code 0 to code 10 | 18 to 22 dB | 19.65 dB (highest 19.95 dB) | ss_hot | extracted core | met |
+| power | 8 mW at tt | 6.62 mW | tt | extracted core | met |
+| output offset, 3 sigma (stretch) | 50 mV | -39.2 mV | tt | extracted core | met |
 | register testbench failures | 0 | 0 | RTL | logic simulation | met |
 | setup and hold slack, 5 % derate | 0 ns | 13.89 and 0.34 ns | slow and fast Liberty | routed register | met |
 | routing and DRC violations | 0 | 0 | | routed register | met |
 | model against transistors | 0.3 dB | | | | not built, pending |
 
-Full-scale gain spreads with mobility from 7.6 dB at ff_hot to 15.9 dB at
-ss_cold (gain and thd benches). The noise, noise_typical and bandwidth rows
-hold on the extracted core, which is not drawn yet, so they stand in
-signoff/pending with the layout. signoff/pending lists every part not built
-yet.
+The same run's `signoff run signoff/vga_core.toml` ended SIGNOFF PASS: no DRC
+error in the kit's KLayout deck or in Magic's full rules for vga_core and for
+the op-amp cell alone, an LVS match of both (123 and 45 devices), 8.95 pF of
+extracted wiring capacitance in the core, and the peaking row above. The core
+is 751.1 x 176.0 um (0.132 mm2). Full-scale gain spreads with mobility from
+7.57 dB at ff_hot to 16.10 dB at ss_cold (gain bench, first mismatch
+sample of each corner). The three planted faults
+of the channel and the layout fault of the core were each caught.
+signoff/pending lists every part not built yet; figures at the crossings are
+in doc/design_notes.md, section 10.
 
 ## 3 Use
 

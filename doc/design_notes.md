@@ -464,7 +464,9 @@ a run, at every corner after the rows.
 trtol=1, every static, change and step figure of the settle bench read the
 same to seven digits at tt and ff_hot (signoff sim on a copy of the deck,
 extracted core), in 14.5 and 15 min against 23 min. The deck now uses 2 ns,
-and the bench is listed first so that it starts first.
+and the bench is listed first so that it starts first. The next .ci/run on a
+clean clone read the same figures to seven digits at all four corners as the
+run at 1 ns, and took 25 min 32 s in all.
 
 **Start-up fault.** The fault startup_pullup_off now aims at the row
 bias_start_current of a new short bench, benches/bias.sp, which starts the
