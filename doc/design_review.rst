@@ -115,7 +115,8 @@ not built yet (signoff/pending, rows model and datasheet).
      - The locked row gain_step names all four corners, so the 30 samples
        run at each.
      - gain bench, 30 fixed-seed samples at tt, ss_cold, ss_hot and ff_hot,
-       on the extracted core.
+       on the extracted core: every step 1.83 to 2.32 dB, the highest at
+       ff_hot, sample 25 (.ci/run on a clean clone).
    * - RV2
      - The stability bench built its own copy of the channel, which a change
        to vga_channel.spice or vga_core.spice never reached, and which could
@@ -127,7 +128,9 @@ not built yet (signoff/pending, rows model and datasheet).
        vga_core.spice, and judged extracted by the row core_peaking.
      - stability bench at every corner; tests/test_stability_deck.py fails
        on a stale probe copy; row core_peaking of signoff/vga_core.toml on
-       the extracted core at every corner.
+       the extracted core at every corner (0.44 dB worst, ff_hot). The A4
+       loop read 55.4 deg at a crossing with the extracted core, so C8 was
+       added across R8 (design_notes.md, section 10.4).
    * - RV3
      - The input impedance at code 10 is about 340 ohm, so the gain from a
        50 ohm source is about 1.2 dB below the gain at the pin.
