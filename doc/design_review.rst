@@ -59,7 +59,10 @@ carries, and the bench or run that covers it.
      - Balanced drive halves the share behind M1 and M2. The op-amps target
        3 nV/rtHz, and Ri is about 1 kohm.
      - noise bench at every corner, with each block's share from ngspice's
-       per-device noise (share_* figures).
+       per-device noise (share_* figures). On the extracted core it read
+       20.2 nV/rtHz at tt and 29.9 at ff_hot, 28.3 at ss_hot (.ci/run on a
+       clean clone); there the core's devices are flat and renumbered, so
+       M1 and M2, R1 and R2, and A1 and A2 print as one share, share_core.
    * - DR6
      - A register without a clamp before the decoder selects no tap for code
        12, and a settle figure taken against the run's own final level reads
