@@ -35,6 +35,7 @@ module gain_reg_tb;
   int  model_previous = 0;
   bit  model_overlap  = 1'b0;
   bit  reset_seen     = 1'b0;
+  bit  sel_known      = 1'b0;
   int  failures       = 0;
   int  checks         = 0;
   int  seed           = Seed;
@@ -104,6 +105,17 @@ module gain_reg_tb;
     end
   end
 
+  // Unknown selects at any time after the first reset
+  // On the gate netlist each flop drives its own bit, so the power-up change
+  // from x arrives bit by bit. The watch starts once the power-up check has
+  // found every bit known.
+  always @(sel) begin
+    if (sel_known && $isunknown(sel)) begin
+      failures++;
+      $display("%0t sel = %b has unknown bits", $time, sel);
+    end
+  end
+
   // ===========================================================================
   // Stimulus
   // ===========================================================================
@@ -158,9 +170,12 @@ module gain_reg_tb;
     reset_seen = 1'b1;
     #2;
     check_outputs("power-up reset");
+    sel_known = 1'b1;
     repeat (2) @(negedge clk);
     #4;
     rst_n = 1'b1;
+    #2;
+    check_outputs("power-up reset released");
     idle(3);
 
     // Every code from every code
