@@ -107,8 +107,8 @@ module gain_reg_tb;
 
   // Unknown selects at any time after the first reset
   // On the gate netlist each flop drives its own bit, so the power-up change
-  // from x arrives bit by bit. The watch starts once the power-up check has
-  // found every bit known.
+  // from x arrives bit by bit. The watch starts after the power-up check,
+  // which fails on any unknown bit itself.
   always @(sel) begin
     if (sel_known && $isunknown(sel)) begin
       failures++;
