@@ -1,0 +1,375 @@
+# -----------------------------------------------------------------------------
+# model.py    behavioural model of the embvga channel
+# -----------------------------------------------------------------------------
+"""Gain, input impedance, noise and distortion of the channel from block parameters.
+
+The gain follows the multiplier equation
+
+    vout - vocm = K' R (Rf/Ri) Vc vds,    vds = 2 v
+
+with each term taken from the blocks instead of its nominal value: the
+conductance of M1 and M2 at their own Vt and mobility degradation theta, the
+two transimpedances R1 and R2, the two ratios of A3, A4's inverting gain and
+the finite loop gain of every op-amp.
+"""
+
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from embvga.harmonics import distortion
+
+BOLTZMANN = 1.380649e-23
+CODES = tuple(range(11))
+
+GAIN_FREQUENCY = 100e3       # as the gain bench
+NOISE_FREQUENCY = 1e6        # as the noise bench
+THD_FREQUENCY = 1e6
+THD_AMPLITUDE = 0.1          # peak at the pin
+VCM = 0.50
+VOCM = 0.80
+REFERENCE_OHM = 100.0        # every reference pin is fed through 100 ohm
+SOURCE_OHM = 50.0
+
+
+class ModelError(ValueError):
+    """Block data that cannot give the parameters of the model."""
+
+
+# -----------------------------------------------------------------------------
+# Blocks
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Triode:
+    """One device of the pair: id = K' (vov vds - abulk vds^2 / 2) / (1 + theta vov)."""
+
+    kprime: float            # mu Cox W/L, A/V2
+    vt: float                # V, body at vcm
+    theta: float             # 1/V
+    eta: float = 0.0         # fall of Vt with the lower terminal below the body, V/V
+    abulk: float = 1.0       # bulk-charge factor
+
+    def conductance(self, vgs):
+        """Small-signal conductance at vds = 0, source and body at vcm."""
+        overdrive = np.asarray(vgs, dtype=float) - self.vt
+        return self.kprime * overdrive / (1 + self.theta * overdrive)
+
+    def current(self, vg, vd, vs):
+        """Large-signal current from drain to source, body at vcm.
+
+        Overdrive and mobility are taken at the lower of the two terminals,
+        as BSIM4 does once source and drain swap, so the balanced drive
+        keeps a residual in |v|, which is odd in v and gives HD3. eta and
+        abulk only shape that residual, since both vanish at vds = 0.
+        """
+        vd, vs = np.broadcast_arrays(np.asarray(vd, dtype=float), np.asarray(vs, dtype=float))
+        lower = np.minimum(vd, vs)
+        overdrive = vg - self.vt - lower + self.eta * (VCM - lower)
+        vds = np.abs(vd - vs)
+        magnitude = self.kprime * (overdrive * vds - self.abulk * vds ** 2 / 2) / (1 + self.theta * overdrive)
+        return np.sign(vd - vs) * magnitude
+
+
+@dataclass(frozen=True)
+class OpAmp:
+    """Single-pole op-amp: A(f) = A0 / (1 + j f A0 / GBW).
+
+    common is the common-mode gain over A at the gain frequency, so the
+    common mode vcm of its inputs acts as an input offset of common * vcm.
+    """
+
+    gain: float              # A0, V/V
+    gbw: float               # Hz
+    noise: float             # en at 1 MHz, V/rtHz
+    common: complex = 0j     # 1 / CMRR
+
+    def response(self, frequency):
+        return self.gain / (1 + 1j * frequency * self.gain / self.gbw)
+
+
+@dataclass(frozen=True)
+class Channel:
+    """Parameters of every block at one corner."""
+
+    m1: Triode
+    m2: Triode
+    vgc: tuple               # M1's gate at each code, V
+    vg2: float               # M2's gate, V
+    r1: float                # transimpedances
+    r2: float
+    r3: float                # A3 input and feedback, the o1 side
+    r4: float
+    r5: float                # A3 input and to vocm, the o2 side
+    r6: float
+    r7: float                # A4 input and feedback
+    r8: float
+    a1: OpAmp
+    a2: OpAmp
+    a3: OpAmp
+    a4: OpAmp
+    temperature: float       # K
+    swing: tuple = ()        # (output level V, A(1 MHz) complex V/V) of one op-amp, for distortion
+
+    @property
+    def dvt(self):
+        """Vt of M1 less Vt of M2, an offset on Vc."""
+        return self.m1.vt - self.m2.vt
+
+    @property
+    def r6_total(self):
+        return self.r6 + REFERENCE_OHM
+
+
+# -----------------------------------------------------------------------------
+# Fitting
+# -----------------------------------------------------------------------------
+
+def fit_triode(vgs, conductance):
+    """K', Vt and theta of one device from its conductance at vds = 0 against vgs."""
+    vgs = np.asarray(vgs, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if vgs.ndim != 1 or vgs.shape != conductance.shape or vgs.size < 5:
+        raise ModelError("the sweep needs at least five points of vgs and conductance")
+    if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(conductance))):
+        raise ModelError("the sweep holds a value that is not finite")
+    if np.any(np.diff(vgs) <= 0) or np.any(np.diff(conductance) <= 0) or conductance[0] <= 0:
+        raise ModelError("the conductance does not rise with vgs, so the device is not in triode")
+
+    # start from the straight line through the ends, theta zero
+    slope = (conductance[-1] - conductance[0]) / (vgs[-1] - vgs[0])
+    start = (slope, vgs[0] - conductance[0] / slope, 0.0)
+
+    def residual(parameters):
+        return Triode(*parameters).conductance(vgs) / conductance - 1
+
+    result = least_squares(residual, start, x_scale=(slope, 0.1, 0.1))
+    if not result.success:
+        raise ModelError(f"the triode fit did not converge: {result.message}")
+    device = Triode(*result.x)
+    worst = np.max(np.abs(residual(result.x)))
+    if worst > 0.01:
+        raise ModelError(f"the triode fit misses a point by {100 * worst:.2f} %")
+    return device, worst
+
+
+def fit_drive(devices, gates, drive, currents):
+    """eta and abulk, shared by the devices, from their currents under the balanced drive.
+
+    drive is v, with drains at vcm + v and sources at vcm - v, and currents
+    holds one array a device, each at its own gate voltage.
+    """
+    drive = np.asarray(drive, dtype=float)
+    currents = [np.asarray(current, dtype=float) for current in currents]
+    if drive.ndim != 1 or drive.size < 9 or np.any(np.diff(drive) <= 0):
+        raise ModelError("the drive sweep needs at least nine rising points")
+    if len(devices) != len(gates) or len(devices) != len(currents):
+        raise ModelError("one gate voltage and one current sweep a device")
+    if any(current.shape != drive.shape or not np.all(np.isfinite(current)) for current in currents):
+        raise ModelError("a current sweep does not match the drive or is not finite")
+    scale = max(np.max(np.abs(current)) for current in currents)
+
+    def residual(parameters):
+        eta, abulk = parameters
+        return np.concatenate([
+            (replace(device, eta=eta, abulk=abulk).current(gate, VCM + drive, VCM - drive) - current) / scale
+            for device, gate, current in zip(devices, gates, currents)])
+
+    result = least_squares(residual, (0.0, 1.0))
+    if not result.success:
+        raise ModelError(f"the drive fit did not converge: {result.message}")
+    worst = np.max(np.abs(residual(result.x)))
+    if worst > 0.01:
+        raise ModelError(f"the drive fit misses a point by {100 * worst:.2f} % of full scale")
+    eta, abulk = result.x
+    return [replace(device, eta=eta, abulk=abulk) for device in devices], worst
+
+
+# -----------------------------------------------------------------------------
+# Gain
+# -----------------------------------------------------------------------------
+
+def conductances(channel, code):
+    """Conductance of M1 and M2 at a code, both sources at vcm."""
+    g1 = float(channel.m1.conductance(channel.vgc[code] - VCM))
+    g2 = float(channel.m2.conductance(channel.vg2 - VCM))
+    return g1, g2
+
+
+def stages(channel, code, frequency):
+    """Small-signal transfer of every stage at a code and frequency.
+
+    Returns a dict of complex factors. With v at the pin:
+      ao = -k4 v, vds = (1 + k4) v,
+      o1 = (ao (1 + R1 g1) - R1 g1 v) / (1 + (1 + R1 g1) / A1), o2 likewise,
+      out = (b2 o2 - b1 o1) e3, b1 = R4/R3, b2 = (1 + R4/R3) R6/(R5 + R6) (1 + c3),
+    where e3 = 1 / (1 + (1 + R4/R3) / A3), c3 is A3's common-mode error and R6
+    holds vocm's 100 ohm.
+    """
+    g1, g2 = conductances(channel, code)
+    a1, a2, a3, a4 = (amp.response(frequency) for amp in (channel.a1, channel.a2, channel.a3, channel.a4))
+    divider = channel.r6_total / (channel.r5 + channel.r6_total)
+    ratio4 = channel.r8 / channel.r7
+    k4 = ratio4 / (1 + (1 + ratio4) / a4)
+    noise_gain1 = 1 + channel.r1 * g1
+    noise_gain2 = 1 + channel.r2 * g2
+    e1 = 1 / (1 + noise_gain1 / a1)
+    e2 = 1 / (1 + noise_gain2 / a2)
+    b1 = channel.r4 / channel.r3
+    b2 = (1 + b1) * divider
+    e3 = 1 / (1 + (1 + b1) / a3)
+
+    # A3's inputs follow o2 through R5 and R6, and its common-mode error with them
+    b2 = b2 + (1 + b1) * divider * channel.a3.common
+    return {"g1": g1, "g2": g2, "k4": k4, "a1": a1, "a2": a2, "a4": a4, "e1": e1, "e2": e2,
+            "noise_gain1": noise_gain1, "noise_gain2": noise_gain2, "b1": b1, "b2": b2, "e3": e3}
+
+
+def gain(channel, code, frequency=GAIN_FREQUENCY):
+    """Complex gain from pin in to out."""
+    s = stages(channel, code, frequency)
+    ao = -s["k4"]
+    o1 = (ao * s["noise_gain1"] - channel.r1 * s["g1"]) * s["e1"]
+    o2 = (ao * s["noise_gain2"] - channel.r2 * s["g2"]) * s["e2"]
+    return (s["b2"] * o2 - s["b1"] * o1) * s["e3"]
+
+
+def ideal_gain(channel, code):
+    """The multiplier equation alone: 2 K' R (Rf/Ri) Vc with Vc from the string."""
+    vc = channel.vgc[code] - channel.vg2
+    return 2 * channel.m2.kprime * channel.r1 * (channel.r4 / channel.r3) * vc
+
+
+def gain_db(channel, code, frequency=GAIN_FREQUENCY):
+    return 20 * np.log10(abs(gain(channel, code, frequency)))
+
+
+def input_impedance(channel, code, frequency=GAIN_FREQUENCY):
+    """Impedance at pin in: R7 to A4's virtual ground, and M1 and M2 across 2v."""
+    s = stages(channel, code, frequency)
+    ao = -s["k4"]
+    an = -ao / s["a4"]
+    o1 = (ao * s["noise_gain1"] - channel.r1 * s["g1"]) * s["e1"]
+    o2 = (ao * s["noise_gain2"] - channel.r2 * s["g2"]) * s["e2"]
+    source1 = ao - o1 / s["a1"]
+    source2 = ao - o2 / s["a2"]
+    current = (1 - an) / channel.r7 + s["g1"] * (1 - source1) + s["g2"] * (1 - source2)
+    return 1 / current
+
+
+# -----------------------------------------------------------------------------
+# Noise
+# -----------------------------------------------------------------------------
+
+def noise_shares(channel, code=10, frequency=NOISE_FREQUENCY):
+    """Input-referred noise density of each block in V/rtHz, and the total.
+
+    The channel noise of M1 and M2 at vds = 0 is that of their conductance,
+    4kT g, and every source is carried to out by its own transfer and
+    referred to the pin by the gain.
+    """
+    s = stages(channel, code, frequency)
+    four_kt = 4 * BOLTZMANN * channel.temperature
+    e3 = s["e3"]
+
+    # transfers to out
+    from_s1 = channel.r1 * s["e1"] * s["b1"] * e3            # current into s1
+    from_s2 = -channel.r2 * s["e2"] * s["b2"] * e3           # current into s2
+    from_a1 = -s["noise_gain1"] * s["e1"] * s["b1"] * e3     # voltage at A1's reference
+    from_a2 = s["noise_gain2"] * s["e2"] * s["b2"] * e3
+    from_ao = s["noise_gain2"] * s["e2"] * s["b2"] * e3 - s["noise_gain1"] * s["e1"] * s["b1"] * e3
+    ratio4 = channel.r8 / channel.r7
+    e4 = 1 / (1 + (1 + ratio4) / s["a4"])
+    from_dn = (1 + s["b1"]) * e3                              # voltage at A3's input
+
+    # R5 and R6 divide to A3's input, and vocm's own 100 ohm with them
+    to_dp5 = channel.r6_total / (channel.r5 + channel.r6_total)
+    to_dp6 = channel.r5 / (channel.r5 + channel.r6_total)
+    power = {
+        "m1_m2": four_kt * (s["g1"] * abs(from_s1) ** 2 + s["g2"] * abs(from_s2) ** 2),
+        "r1_r2": four_kt * (abs(from_s1) ** 2 / channel.r1 + abs(from_s2) ** 2 / channel.r2),
+        "a1_a2": channel.a1.noise ** 2 * abs(from_a1) ** 2 + channel.a2.noise ** 2 * abs(from_a2) ** 2,
+        "a3_ri_rf": (channel.a3.noise ** 2 * abs(from_dn) ** 2
+                     + four_kt * channel.r3 * abs(s["b1"] * e3) ** 2
+                     + four_kt * channel.r4 * abs(e3) ** 2
+                     + four_kt * (channel.r5 * to_dp5 ** 2 + channel.r6 * to_dp6 ** 2) * abs(from_dn) ** 2),
+        "a4_rinv": (abs(from_ao) ** 2 * abs(e4) ** 2
+                    * (channel.a4.noise ** 2 * (1 + ratio4) ** 2
+                       + four_kt * channel.r7 * ratio4 ** 2 + four_kt * channel.r8)),
+        "other": (four_kt * REFERENCE_OHM * abs(from_ao * e4 * (1 + ratio4)) ** 2
+                  + four_kt * REFERENCE_OHM * to_dp6 ** 2 * abs(from_dn) ** 2),
+    }
+    reference = abs(gain(channel, code, frequency))
+    shares = {block: np.sqrt(value) / reference for block, value in power.items()}
+    shares["total"] = np.sqrt(sum(power.values())) / reference
+    return shares
+
+
+def noise_figure_db(channel, code, frequency=NOISE_FREQUENCY, source_ohm=SOURCE_OHM):
+    """Noise figure from a source of source_ohm, the channel's noise referred to the pin."""
+    shares = noise_shares(channel, code, frequency)
+    impedance = abs(input_impedance(channel, code, frequency))
+    divider = impedance / (impedance + source_ohm)
+    source = 4 * BOLTZMANN * channel.temperature * source_ohm * divider ** 2
+    return 10 * np.log10(1 + shares["total"] ** 2 / source)
+
+
+# -----------------------------------------------------------------------------
+# Distortion
+# -----------------------------------------------------------------------------
+
+def _swing_error(channel, level, noise_gain):
+    """|1 / (1 + noise_gain / A)| of a stage at an output level, from A(1 MHz) against level.
+
+    A is nearly imaginary at 1 MHz, so its magnitude alone would overstate
+    the change of the loop error with level.
+    """
+    if len(channel.swing) < 3:
+        raise ModelError("no op-amp swing data")
+    levels = np.array([level for level, _ in channel.swing], dtype=float)
+    amplitudes = np.array([gain for _, gain in channel.swing], dtype=complex)
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError("the swing levels do not rise")
+    if np.any(level < levels[0]) or np.any(level > levels[-1]):
+        raise ModelError(f"an output reaches {np.min(level):.3f} to {np.max(level):.3f} V, "
+                         f"outside the swing data ({levels[0]:.3f} to {levels[-1]:.3f} V)")
+    gain = np.interp(level, levels, amplitudes.real) + 1j * np.interp(level, levels, amplitudes.imag)
+    return np.abs(1 / (1 + noise_gain / gain))
+
+
+def distortion_figures(channel, code=10, amplitude=THD_AMPLITUDE, frequency=THD_FREQUENCY):
+    """HD2, HD3 and THD in percent for a tone of the given peak at the pin.
+
+    M1 and M2 are taken large-signal at the sources' virtual grounds, and
+    every op-amp's loop error is made to follow its output level through
+    |A(1 MHz)| against level, read from the op-amp alone.
+    """
+    s = stages(channel, code, frequency)
+    cycles = 2
+    count = 1024
+    time = np.arange(cycles * count + 1) / (count * frequency)
+    signal = amplitude * np.sin(2 * np.pi * frequency * time)
+
+    k4 = abs(s["k4"])
+    ao = VCM - k4 * signal
+    current1 = channel.m1.current(channel.vgc[code], VCM + signal, ao)
+    current2 = channel.m2.current(channel.vg2, VCM + signal, ao)
+
+    # transimpedance stages, each loop error at its output level
+    def transimpedance(current, resistance, noise_gain, error):
+        level = ao - resistance * current
+        follow = _swing_error(channel, level, noise_gain) / _swing_error(channel, np.array([VCM]), noise_gain)[0]
+        return ao - resistance * current * abs(error) * follow
+
+    o1 = transimpedance(current1, channel.r1, s["noise_gain1"], s["e1"])
+    o2 = transimpedance(current2, channel.r2, s["noise_gain2"], s["e2"])
+
+    # difference amplifier
+    noise_gain3 = 1 + abs(s["b1"])
+    out = abs(s["e3"]) * (abs(s["b2"]) * (o2 - VCM) - abs(s["b1"]) * (o1 - VCM))
+    quiet3 = _swing_error(channel, np.array([VOCM]), noise_gain3)[0]
+    out = out * _swing_error(channel, VOCM + out, noise_gain3) / quiet3
+
+    figures = distortion(time, VOCM + out, frequency, cycles=cycles)
+    return {"hd2_pct": figures["hd2_pct"], "hd3_pct": figures["hd3_pct"], "thd_pct": figures["thd_pct"]}
