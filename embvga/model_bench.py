@@ -9,6 +9,8 @@ from them, then simulates the channel's gain at every code and its noise at
 code 10 in the same run and prints both side by side.
 """
 
+import argparse
+import json
 import os
 import re
 import subprocess
@@ -429,8 +431,80 @@ def worst_error(model_db, channel_db):
     return errors[code], code
 
 
-def main():
+# -----------------------------------------------------------------------------
+# Sweeps for the datasheet
+# -----------------------------------------------------------------------------
+
+def channel_figure_deck(code):
+    """Noise figure from the 50 ohm source at one code, the source's own noise counted."""
+    lines = [
+        f'.include "{ROOT}/spice/vga_channel.spice"',
+        "vdd   vdd   0     {vdd}",
+        f'.include "{ROOT}/benches/fixture/references.sp"',
+        "vsrc  src   0     dc 0.50 ac 1",
+        "rsrc  src   in    50",
+        f'.include "{ROOT}/benches/fixture/code0.sp"',
+        "xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel",
+        ".control",
+        "set num_threads=1",
+        "set sqrnoise",
+    ]
+    if code:
+        lines += ["let high = @vdd[dc]", "alter vsel0 dc = 0", f"alter vsel{code} dc = $&high"]
+    lines += [
+        "noise v(out) vsrc lin 1 1meg 1meg 1",
+        "setplot noise1",
+        "let figure = 10 * log10(onoise_spectrum / onoise_rsrc)",
+        f'echo "channel_nf_{code}_db = $&figure"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+NF_CODES = (0, 5, 10)
+
+
+def datasheet(folder, with_channel):
+    """The model at every code, and the channel's noise figure at three codes, into model.json."""
+    channel, fits = build(folder)
+    result = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "vdd": float(os.environ.get("SIGNOFF_VDD", "nan")),
+        "gain_db": [model.gain_db(channel, code) for code in model.CODES],
+        "zin_ohm": [abs(model.input_impedance(channel, code)) for code in model.CODES],
+        "noise_nv": [model.noise_shares(channel, code)["total"] * 1e9 for code in model.CODES],
+        "nf_db": [model.noise_figure_db(channel, code) for code in model.CODES],
+        "fits": fits,
+    }
+    if with_channel:
+        result["channel_nf_db"] = {
+            code: take(simulate(folder, f"channel_nf_{code}", channel_figure_deck(code)),
+                       [f"channel_nf_{code}_db"], "channel_nf")[0]
+            for code in NF_CODES}
+    (folder / "model.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="model bench of the embvga channel")
+    parser.add_argument("--sweep", action="store_true", help="the model alone, for the code sweep over temperature")
+    parser.add_argument("--nf", action="store_true", help="the model's noise figure and the channel's at three codes")
+    options = parser.parse_args(arguments)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if options.sweep or options.nf:
+        try:
+            result = datasheet(folder, options.nf)
+        except (BenchError, model.ModelError, subprocess.TimeoutExpired) as failure:
+            print(f"model: {failure}", file=sys.stderr)
+            return 1
+        print(f"model_full_scale_db = {result['gain_db'][-1]:.5f}")
+        print(f"model_nf_10_db = {result['nf_db'][-1]:.5f}")
+        for code, value in result.get("channel_nf_db", {}).items():
+            print(f"channel_nf_{code}_db = {value:.5f}")
+        return 0
+
     try:
         channel, fits = build(folder)
         measured = simulate(folder, "channel", channel_deck())
