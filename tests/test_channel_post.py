@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from embvga.channel_post import figures
+from embvga.channel_post import figures, main
 from embvga.harmonics import MeasurementError
 
 
@@ -37,3 +37,20 @@ def test_inverted_output_fails():
 def test_run_cut_before_code0_window_fails():
     with pytest.raises(MeasurementError, match="before the code 0 window"):
         figures(*run(end=9e-6))
+
+
+def test_main_fails_on_a_garbled_or_empty_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for text in ("0 0.5 0 0.8\n1e-9 0.5 garbled 0.8\n", ""):
+        (tmp_path / "channel_wave.txt").write_text(text)
+        assert main() == 1
+
+
+def test_main_prints_the_known_gains(tmp_path, monkeypatch, capsys):
+    time, waves = run()
+    rows = np.column_stack([time, waves["in"], time, waves["out"]])
+    np.savetxt(tmp_path / "channel_wave.txt", rows)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_db"]) == pytest.approx(20 * np.log10(3.8), abs=0.01)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from embvga.noise_post import NoiseError, shares
+from embvga.noise_post import NoiseError, main, shares
 from embvga.waveforms import read_ascii_raw
 
 
@@ -77,3 +77,10 @@ def test_raw_file_round_trip(tmp_path):
     lines += ["Values:"] + [f" {'0' if index == 0 else ''}\t{data[name][0]:.8e}" for index, name in enumerate(names)]
     (tmp_path / "noise_devices.raw").write_text("\n".join(lines) + "\n")
     assert shares(read_ascii_raw(tmp_path / "noise_devices.raw"))["a1_a2"] == pytest.approx(20 * np.sqrt(4 / 10.5))
+
+
+def test_main_fails_on_a_garbled_or_missing_raw_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main() == 1
+    (tmp_path / "noise_devices.raw").write_text("Title: x\nNo. Variables: two\n")
+    assert main() == 1
