@@ -475,3 +475,57 @@ bias block alone into its op-amp bias diodes on the same 10 us ramp. It read
 startup bench does, and 0.08 nA at ss_cold with the fault (signoff sim, bias
 bench). The channel's startup rows are unchanged and still run at every
 corner.
+
+## 12 Model
+
+embvga/model.py carries the gain equation stage by stage, each stage with the
+loop gain of its own op-amp, and embvga/model_bench.py takes every parameter
+from a block simulated alone at the corner: the triode pair for K', Vt and
+theta (conductance at vds = 0 against gate voltage over the string's span)
+and for the large-signal terms eta and abulk (balanced drive of 150 mV at the
+gates of codes 0 and 10), the tap string for every tap and M2's gate, one
+res_high_po unit of each length at its own DC level, and the op-amp open loop
+in each of its three placements for A0, GBW, the common-mode error and
+|A(1 MHz)| against output level, plus its input noise in a follower.
+
+**First cut, 3.6 dB high.** The transimpedance stage was written with the
+pair's current taken from vds where it is taken from v at the pin, so the
+reference drive ao entered twice and every code read 3.5 dB high at tt. The
+stage now reads o1 = (ao (1 + R1 g1) - R1 g1 v) e1, which gives R1 g1 vds
+for the signal, and a unit test holds the ideal case to 2 K' R (Rf/Ri) Vc.
+
+**A3's common-mode error.** With the stage fixed, the model ran 0.10 dB high
+at code 0 at tt and 0.22 dB at ff_hot, falling with code as an added term of
+the same size at every code would. A run on the schematic core gave the same
+figures, and the node voltages of the channel at code 0 (ff_hot) put the
+excess in A3: its inputs carry about -1.27 v of common mode from A4's drive,
+and the op-amp's common-mode gain of about 1/1600 at 100 kHz leaks it to the
+output. The op-amp block deck now reads the common-mode error with both
+inputs moved together, and the model adds it on A3's non-inverting side. The
+worst error over the 11 codes became 0.039 (tt), 0.048 (ss_cold), 0.023
+(ss_hot) and 0.046 dB (ff_hot), against the 0.3 dB row (model bench, signoff
+sim at each corner, extracted core). Measuring the pair with the drain and
+source moved apart, as the balanced drive moves them, instead of the drain
+alone changed nothing, so BSIM4's conductance is symmetric here.
+
+**Distortion.** With mobility taken at the lower terminal alone the model read
+HD3 0.24 % at tt against 0.36 % for the channel, because the pair's large-
+signal conductance under the balanced drive falls faster with |v| than theta
+alone gives. An effective body factor eta and bulk-charge factor abulk,
+fitted to the balanced-drive sweep of the pair, brought it to 0.42 % (tt) and
+0.62 % (ss_cold) against 0.36 % and 0.54 % for the channel's 3-cycle
+transient in the same bench. The op-amps' swing term first used |A(1 MHz)| at
+each output level with a noise gain of 7 for every stage, which put HD2 at
+0.48 % at ss_cold against 0.10 %. A is nearly imaginary at 1 MHz, so the
+loop error now takes A complex and each stage its own noise gain, and HD2
+reads 0.09 % at ss_cold. HD2 at tt stays near zero in the model against
+0.07 % in the channel, because the model holds A4's drive exactly
+antisymmetric.
+
+**Which slips move the model.** The circuit fault for the model's agreement
+was chosen by trying slips between blocks with the model bench. The pair's
+body tied to vss instead of vcm moved the error only to 0.12 dB (tt) and
+0.27 dB (ss_cold), because the gain rests on the difference of the two
+conductances, which a common shift of Vt hardly changes. Tying the core's
+reference port to vcm instead of A4's output moved it to 6.23 dB at every
+corner tried, so that slip is the planted fault core_reference_at_vcm.
