@@ -86,16 +86,12 @@ def collect(folder, bench, names, rows):
     status = exit_status(folder)
     if rows:
         values = row_values(folder, corner)
-        unmeasured = sorted(name for name, value in values.items() if value is None)
+        unmeasured = [row for row in rows if values.get(row) is None]
         if unmeasured:
-            raise TableError(f"{folder}: rows {', '.join(unmeasured)} were not measured")
-        if status != 0 and not values:
-            raise TableError(f"{folder}: the run exited with {status} and measured no row")
-        figures = printed(run)
-    else:
-        if status != 0:
-            raise TableError(f"{folder}: the run exited with {status}")
-        figures = printed(run)
+            raise TableError(f"{folder}: rows {', '.join(unmeasured)} were not measured (exit {status})")
+    elif status != 0:
+        raise TableError(f"{folder}: the run exited with {status}")
+    figures = printed(run)
     missing = [name for name in names if name not in figures]
     if missing:
         raise TableError(f"{folder}: no {', '.join(missing)}")
@@ -116,8 +112,8 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", type=Path, help="--out folders, one a corner")
     parser.add_argument("--figures", required=True, help="names, with commas; {code} expands over --codes")
     parser.add_argument("--codes", help="first and last code, as 0-10: one table a figure, a row a code")
-    parser.add_argument("--rows", action="store_true",
-                        help="the bench has rows: a run that missed one, with every row measured, still counts")
+    parser.add_argument("--rows", default="",
+                        help="rows of the bench, with commas: a run that missed one still counts when all were measured")
     arguments = parser.parse_args(argv)
 
     templates = [name.strip() for name in arguments.figures.split(",") if name.strip()]
@@ -126,11 +122,12 @@ def main(argv=None):
         first, _, last = arguments.codes.partition("-")
         codes = list(range(int(first), int(last) + 1))
     names = [template.format(code=code) for template in templates for code in codes]
+    rows = [row.strip() for row in arguments.rows.split(",") if row.strip()]
 
     results, failures = [], []
     for folder in arguments.folders:
         try:
-            results.append(collect(folder, arguments.bench, names, arguments.rows))
+            results.append(collect(folder, arguments.bench, names, rows))
         except TableError as error:
             failures.append(str(error))
 
