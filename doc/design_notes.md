@@ -529,3 +529,30 @@ body tied to vss instead of vcm moved the error only to 0.12 dB (tt) and
 conductances, which a common shift of Vt hardly changes. Tying the core's
 reference port to vcm instead of A4's output moved it to 6.23 dB at every
 corner tried, so that slip is the planted fault core_reference_at_vcm.
+
+## 13 Characterisation outside the rows
+
+`make zin`, `make iip3`, `make psrr` and `make power` run benches of
+benches/datasheet.toml (the channel's configuration with the crossings and
+three more benches, no rows) and print tables for the datasheet.
+
+**IM3 does not rise 3 dB per dB.** Two tones at 0.9 and 1.1 MHz gave IM3
+rising 1.6 to 1.8 dB per dB of tone level at every corner, and an
+extrapolated IIP3 of -12.1, -8.3, -4.2 and -0.7 dBV at 12, 25, 50 and 100 mV
+per tone at tt, code 10. A run at reltol 1e-5 and a 0.5 ns step read the same
+IM3 within 0.01 dB, so it is no numerical floor. Under the balanced drive the
+drain and source of M1 and M2 swap every half cycle, and BSIM4 takes
+mobility and overdrive at the lower terminal, so the residual of the pair
+goes with v|v| rather than v^3. Its third-order products then grow as the
+square of the level. The datasheet gives IM3 at a stated level beside IIP3.
+
+**Power above 8 mW off typical.** The constant-gm reference sets every
+op-amp's current, and it rises with temperature and with low resistors, so
+power reads 11.34 mW at ff_hot and 8.25 and 8.06 mW at the crossings
+ff_hot_lowvdd and ss_hot_reslow, all at or above the 8 mW that the
+specification sets at typical alone (6.62 mW there).
+
+**PSRR falls with the gain.** The supply reaches the output at -25 to -33 dB
+at every code, so PSRR at 1 MHz is 38 to 48 dB at code 10 and 16 to 22 dB at
+code 0. The supply path leads by about 90 deg at 1 MHz, so it couples more
+at higher frequencies.
