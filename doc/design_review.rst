@@ -99,8 +99,8 @@ carries, and the bench or run that covers it.
 ================================
 
 A later reading of the landed channel, its benches and its figures found the
-cases below. RV3 to RV5 are answered by the datasheet and the model, which are
-not built yet (signoff/pending, rows model and datasheet).
+cases below. RV3 and RV5 are answered in doc/datasheet.md, RV4 by the logic
+bench.
 
 .. list-table::
    :header-rows: 1
@@ -139,21 +139,35 @@ not built yet (signoff/pending, rows model and datasheet).
        50 ohm source is about 1.2 dB below the gain at the pin.
      - Risks the datasheet's gain
      - The datasheet defines gain at the pin and lists the input impedance
-       against code. Open until the datasheet is written.
-     - Not run yet.
+       against code with the gain from 50 ohm beside it (section 5).
+     - `make zin` at the four corners, extracted core: 338 ohm at code 10
+       and 427 ohm at code 0 (tt), 281 to 431 ohm at code 10 over the
+       corners. From 50 ohm the gain at code 10 reads 10.27 dB against
+       11.47 dB at the pin (tt). The model's input impedance agrees within
+       1 ohm at tt (`make nf`).
    * - RV4
      - The register's self-checking bench and reset test run on the RTL
        alone, so an unknown output of the synthesised flops after reset is
        never seen.
      - Risks logic_bench
-     - The logic bench runs again on the synthesised gate netlist. Open.
-     - Not run yet.
+     - The logic bench runs the testbench and its reset test on the RTL and
+       again on the synthesised gate netlist, and logic.failures counts
+       both. The testbench also checks the selects right after the power-up
+       reset is released and fails on any unknown select after it.
+     - logic bench: 0 failures in 5774 checks on each netlist. With the
+       planted fault register_no_clamp applied to a copy, 4072 failures on
+       each. A gate netlist with one select flop's reset tied off fails at
+       the power-up check.
    * - RV5
      - Power spreads from 3.6 mW at ss_cold to 11.3 mW at ff_hot, and only
        typical is bounded.
      - Risks the datasheet's power
-     - The datasheet lists power at every corner and crossing. Open.
-     - Not run yet.
+     - The datasheet lists power at every corner and crossing (section 10)
+       and says which exceed 8 mW.
+     - `make power`, channel bench at the four corners and the three
+       crossings, extracted core: 6.62 mW at tt, 3.57 to 11.34 mW over the
+       corners, 3.75, 8.25 and 8.06 mW at ff_cold_reshigh, ff_hot_lowvdd and
+       ss_hot_reslow.
    * - RV6
      - With M1's and M2's gate nets swapped where vga_channel instantiates
        the core, the output is inverted and every row still passes. An
