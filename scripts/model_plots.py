@@ -42,7 +42,7 @@ def sweep(folder, png):
     figure.tight_layout()
     figure.savefig(png)
 
-    temperatures = [f"{result['temperature_c']:.0f} C" for result in results]
+    temperatures = [f"{result['temperature_c']:.0f} C (dB)" for result in results]
     print("| code | " + " | ".join(temperatures) + " |")
     print("|---|" + "---|" * len(results))
     for code in CODES:
