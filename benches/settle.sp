@@ -8,7 +8,8 @@ embvga settle bench
 * then each change is read over the 100 ns before 1 us and compared with the
 * static level of the same code and sign, about that code's own midpoint so
 * that offset cancels. The static levels also give the gain steps through the
-* register, which a crossed select wire would break.
+* register, which a crossed select wire would break. No static read starts
+* earlier than 1 us after its load, so none is less settled than a change read.
 
 .include "spice/vga_channel.spice"
 .include "spice/embvga.spice"
@@ -22,58 +23,58 @@ vclk  clks  0     pulse(0 {vdd} 99.5n 1n 1n 99n 200n)
 rclk  clks  clk   100
 
 * logic inputs through 100 ohm
-vrst  rsts  0     pwl(0.0n 0 150.0n 0 151.0n {vdd} 40950.0n {vdd} 40951.0n 0 41050.0n 0
-+     41051.0n {vdd})
+vrst  rsts  0     pwl(0.0n 0 150.0n 0 151.0n {vdd} 34750.0n {vdd} 34751.0n 0 34850.0n 0
++     34851.0n {vdd})
 rrst  rsts  rst_n 100
-vstb  stbs  0     pwl(0.0n 0 400.0n 0 401.0n {vdd} 600.0n {vdd} 601.0n 0 2800.0n 0
-+     2801.0n {vdd} 3000.0n {vdd} 3001.0n 0 5200.0n 0 5201.0n {vdd} 5400.0n {vdd}
-+     5401.0n 0 7600.0n 0 7601.0n {vdd} 7800.0n {vdd} 7801.0n 0 10000.0n 0
-+     10001.0n {vdd} 10200.0n {vdd} 10201.0n 0 12400.0n 0 12401.0n {vdd} 12600.0n {vdd}
-+     12601.0n 0 14800.0n 0 14801.0n {vdd} 15000.0n {vdd} 15001.0n 0 17200.0n 0
-+     17201.0n {vdd} 17400.0n {vdd} 17401.0n 0 19600.0n 0 19601.0n {vdd} 19800.0n {vdd}
-+     19801.0n 0 22000.0n 0 22001.0n {vdd} 22200.0n {vdd} 22201.0n 0 24400.0n 0
-+     24401.0n {vdd} 24600.0n {vdd} 24601.0n 0 27600.0n 0 27601.0n {vdd} 27800.0n {vdd}
-+     27801.0n 0 29200.0n 0 29201.0n {vdd} 29400.0n {vdd} 29401.0n 0 30800.0n 0
-+     30801.0n {vdd} 31000.0n {vdd} 31001.0n 0 32400.0n 0 32401.0n {vdd} 32600.0n {vdd}
-+     32601.0n 0 34000.0n 0 34001.0n {vdd} 34200.0n {vdd} 34201.0n 0 35600.0n 0
-+     35601.0n {vdd} 35800.0n {vdd} 35801.0n 0 37200.0n 0 37201.0n {vdd} 37400.0n {vdd}
-+     37401.0n 0 38800.0n 0 38801.0n {vdd} 39400.0n {vdd} 39401.0n 0)
+vstb  stbs  0     pwl(0.0n 0 400.0n 0 401.0n {vdd} 600.0n {vdd} 601.0n 0 2600.0n 0
++     2601.0n {vdd} 2800.0n {vdd} 2801.0n 0 4800.0n 0 4801.0n {vdd} 5000.0n {vdd}
++     5001.0n 0 7000.0n 0 7001.0n {vdd} 7200.0n {vdd} 7201.0n 0 9200.0n 0
++     9201.0n {vdd} 9400.0n {vdd} 9401.0n 0 11400.0n 0 11401.0n {vdd} 11600.0n {vdd}
++     11601.0n 0 13600.0n 0 13601.0n {vdd} 13800.0n {vdd} 13801.0n 0 15800.0n 0
++     15801.0n {vdd} 16000.0n {vdd} 16001.0n 0 18000.0n 0 18001.0n {vdd} 18200.0n {vdd}
++     18201.0n 0 20200.0n 0 20201.0n {vdd} 20400.0n {vdd} 20401.0n 0 22400.0n 0
++     22401.0n {vdd} 22600.0n {vdd} 22601.0n 0 24600.0n 0 24601.0n {vdd} 24800.0n {vdd}
++     24801.0n 0 25800.0n 0 25801.0n {vdd} 26000.0n {vdd} 26001.0n 0 27000.0n 0
++     27001.0n {vdd} 27200.0n {vdd} 27201.0n 0 28200.0n 0 28201.0n {vdd} 28400.0n {vdd}
++     28401.0n 0 29400.0n 0 29401.0n {vdd} 29600.0n {vdd} 29601.0n 0 30600.0n 0
++     30601.0n {vdd} 30800.0n {vdd} 30801.0n 0 31800.0n 0 31801.0n {vdd} 32000.0n {vdd}
++     32001.0n 0 33000.0n 0 33001.0n {vdd} 33600.0n {vdd} 33601.0n 0)
 rstb  stbs  strobe 100
-vc0   c0s   0     pwl(0.0n 0 2800.0n 0 2801.0n {vdd} 5200.0n {vdd} 5201.0n 0 7600.0n 0
-+     7601.0n {vdd} 10000.0n {vdd} 10001.0n 0 12400.0n 0 12401.0n {vdd} 14800.0n {vdd}
-+     14801.0n 0 17200.0n 0 17201.0n {vdd} 19600.0n {vdd} 19601.0n 0 22000.0n 0
-+     22001.0n {vdd} 24400.0n {vdd} 24401.0n 0 34000.0n 0 34001.0n {vdd} 35600.0n {vdd}
-+     35601.0n 0 37200.0n 0 37201.0n {vdd} 39000.0n {vdd} 39001.0n 0 39200.0n 0
-+     39201.0n {vdd})
+vc0   c0s   0     pwl(0.0n 0 2600.0n 0 2601.0n {vdd} 4800.0n {vdd} 4801.0n 0 7000.0n 0
++     7001.0n {vdd} 9200.0n {vdd} 9201.0n 0 11400.0n 0 11401.0n {vdd} 13600.0n {vdd}
++     13601.0n 0 15800.0n 0 15801.0n {vdd} 18000.0n {vdd} 18001.0n 0 20200.0n 0
++     20201.0n {vdd} 22400.0n {vdd} 22401.0n 0 29400.0n 0 29401.0n {vdd} 30600.0n {vdd}
++     30601.0n 0 31800.0n 0 31801.0n {vdd} 33200.0n {vdd} 33201.0n 0 33400.0n 0
++     33401.0n {vdd})
 rc0   c0s   code0 100
-vc1   c1s   0     pwl(0.0n 0 400.0n 0 401.0n {vdd} 2800.0n {vdd} 2801.0n 0 7600.0n 0
-+     7601.0n {vdd} 12400.0n {vdd} 12401.0n 0 17200.0n 0 17201.0n {vdd} 22000.0n {vdd}
-+     22001.0n 0 27600.0n 0 27601.0n {vdd} 29200.0n {vdd} 29201.0n 0 32400.0n 0
-+     32401.0n {vdd} 34000.0n {vdd} 34001.0n 0 37200.0n 0 37201.0n {vdd} 39000.0n {vdd}
-+     39001.0n 0 39200.0n 0 39201.0n {vdd})
+vc1   c1s   0     pwl(0.0n 0 400.0n 0 401.0n {vdd} 2600.0n {vdd} 2601.0n 0 7000.0n 0
++     7001.0n {vdd} 11400.0n {vdd} 11401.0n 0 15800.0n 0 15801.0n {vdd} 20200.0n {vdd}
++     20201.0n 0 24600.0n 0 24601.0n {vdd} 25800.0n {vdd} 25801.0n 0 28200.0n 0
++     28201.0n {vdd} 29400.0n {vdd} 29401.0n 0 31800.0n 0 31801.0n {vdd} 33200.0n {vdd}
++     33201.0n 0 33400.0n 0 33401.0n {vdd})
 rc1   c1s   code1 100
-vc2   c2s   0     pwl(0.0n 0 7600.0n 0 7601.0n {vdd} 17200.0n {vdd} 17201.0n 0 30800.0n 0
-+     30801.0n {vdd} 35600.0n {vdd} 35601.0n 0 37200.0n 0 37201.0n {vdd} 38800.0n {vdd}
-+     38801.0n 0 39200.0n 0 39201.0n {vdd})
+vc2   c2s   0     pwl(0.0n 0 7000.0n 0 7001.0n {vdd} 15800.0n {vdd} 15801.0n 0 27000.0n 0
++     27001.0n {vdd} 30600.0n {vdd} 30601.0n 0 31800.0n 0 31801.0n {vdd} 33000.0n {vdd}
++     33001.0n 0 33400.0n 0 33401.0n {vdd})
 rc2   c2s   code2 100
-vc3   c3s   0     pwl(0.0n 0 400.0n 0 401.0n {vdd} 7600.0n {vdd} 7601.0n 0 27600.0n 0
-+     27601.0n {vdd} 29200.0n {vdd} 29201.0n 0 34000.0n 0 34001.0n {vdd} 35600.0n {vdd}
-+     35601.0n 0 37200.0n 0 37201.0n {vdd} 38800.0n {vdd} 38801.0n 0 39000.0n 0
-+     39001.0n {vdd} 39200.0n {vdd} 39201.0n 0)
+vc3   c3s   0     pwl(0.0n 0 400.0n 0 401.0n {vdd} 7000.0n {vdd} 7001.0n 0 24600.0n 0
++     24601.0n {vdd} 25800.0n {vdd} 25801.0n 0 29400.0n 0 29401.0n {vdd} 30600.0n {vdd}
++     30601.0n 0 31800.0n 0 31801.0n {vdd} 33000.0n {vdd} 33001.0n 0 33200.0n 0
++     33201.0n {vdd} 33400.0n {vdd} 33401.0n 0)
 rc3   c3s   code3 100
 
 * DC input of each sign, 50 ohm source
-vsrc  src   0     pwl(0.0n 0.5500 1900.0n 0.5500 1905.0n 0.4500 2700.0n 0.4500 2705.0n 0.5500 4300.0n 0.5500
-+     4305.0n 0.4500 5100.0n 0.4500 5105.0n 0.5500 6700.0n 0.5500 6705.0n 0.4500 7500.0n 0.4500
-+     7505.0n 0.5500 9100.0n 0.5500 9105.0n 0.4500 9900.0n 0.4500 9905.0n 0.5500 11500.0n 0.5500
-+     11505.0n 0.4500 12300.0n 0.4500 12305.0n 0.5500 13900.0n 0.5500 13905.0n 0.4500 14700.0n 0.4500
-+     14705.0n 0.5500 16300.0n 0.5500 16305.0n 0.4500 17100.0n 0.4500 17105.0n 0.5500 18700.0n 0.5500
-+     18705.0n 0.4500 19500.0n 0.4500 19505.0n 0.5500 21100.0n 0.5500 21105.0n 0.4500 21900.0n 0.4500
-+     21905.0n 0.5500 23500.0n 0.5500 23505.0n 0.4500 24300.0n 0.4500 24305.0n 0.5500 25900.0n 0.5500
-+     25905.0n 0.4500 26700.0n 0.4500 26705.0n 0.5500 28700.0n 0.5500 28705.0n 0.4500 30300.0n 0.4500
-+     30305.0n 0.5500 31900.0n 0.5500 31905.0n 0.4500 33500.0n 0.4500 33505.0n 0.5500 35100.0n 0.5500
-+     35105.0n 0.4500 36700.0n 0.4500 36705.0n 0.5500 38300.0n 0.5500 38305.0n 0.4500 40300.0n 0.4500
-+     40305.0n 0.5500)
+vsrc  src   0     pwl(0.0n 0.5500 1700.0n 0.5500 1705.0n 0.4500 2500.0n 0.4500 2505.0n 0.5500 3900.0n 0.5500
++     3905.0n 0.4500 4700.0n 0.4500 4705.0n 0.5500 6100.0n 0.5500 6105.0n 0.4500 6900.0n 0.4500
++     6905.0n 0.5500 8300.0n 0.5500 8305.0n 0.4500 9100.0n 0.4500 9105.0n 0.5500 10500.0n 0.5500
++     10505.0n 0.4500 11300.0n 0.4500 11305.0n 0.5500 12700.0n 0.5500 12705.0n 0.4500 13500.0n 0.4500
++     13505.0n 0.5500 14900.0n 0.5500 14905.0n 0.4500 15700.0n 0.4500 15705.0n 0.5500 17100.0n 0.5500
++     17105.0n 0.4500 17900.0n 0.4500 17905.0n 0.5500 19300.0n 0.5500 19305.0n 0.4500 20100.0n 0.4500
++     20105.0n 0.5500 21500.0n 0.5500 21505.0n 0.4500 22300.0n 0.4500 22305.0n 0.5500 23700.0n 0.5500
++     23705.0n 0.4500 24500.0n 0.4500 24505.0n 0.5500 25700.0n 0.5500 25705.0n 0.4500 26900.0n 0.4500
++     26905.0n 0.5500 28100.0n 0.5500 28105.0n 0.4500 29300.0n 0.4500 29305.0n 0.5500 30500.0n 0.5500
++     30505.0n 0.4500 31700.0n 0.4500 31705.0n 0.5500 32900.0n 0.5500 32905.0n 0.4500 34500.0n 0.4500
++     34505.0n 0.5500)
 rsrc  src   in    50
 
 xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga
@@ -83,43 +84,44 @@ set num_threads=1
 * The kit's flip-flops missed clock edges under trap with the default
 * truncation tolerance, so gear with trtol=1 is used.
 option method=gear trtol=1
-* A 2 ns step limit gave every level the same to seven digits as 1 ns, at
-* tt and ff_hot with the extracted core, in little more than half the time.
+* A 2 ns step limit gave every level the same to seven digits as 1 ns at tt
+* and ff_hot, and 4 ns the same as 2 ns at tt, ss_cold and ff_hot, with the
+* extracted core.
 save v(out)
-tran 2n 42150.0n 0 2n
+tran 4n 35770.0n 0 4n
 
 * static and change levels
-meas tran plus10 avg v(out) from=1700.0n to=1900.0n
-meas tran minus10 avg v(out) from=2500.0n to=2700.0n
-meas tran plus9 avg v(out) from=4100.0n to=4300.0n
-meas tran minus9 avg v(out) from=4900.0n to=5100.0n
-meas tran plus8 avg v(out) from=6500.0n to=6700.0n
-meas tran minus8 avg v(out) from=7300.0n to=7500.0n
-meas tran plus7 avg v(out) from=8900.0n to=9100.0n
-meas tran minus7 avg v(out) from=9700.0n to=9900.0n
-meas tran plus6 avg v(out) from=11300.0n to=11500.0n
-meas tran minus6 avg v(out) from=12100.0n to=12300.0n
-meas tran plus5 avg v(out) from=13700.0n to=13900.0n
-meas tran minus5 avg v(out) from=14500.0n to=14700.0n
-meas tran plus4 avg v(out) from=16100.0n to=16300.0n
-meas tran minus4 avg v(out) from=16900.0n to=17100.0n
-meas tran plus3 avg v(out) from=18500.0n to=18700.0n
-meas tran minus3 avg v(out) from=19300.0n to=19500.0n
-meas tran plus2 avg v(out) from=20900.0n to=21100.0n
-meas tran minus2 avg v(out) from=21700.0n to=21900.0n
-meas tran plus1 avg v(out) from=23300.0n to=23500.0n
-meas tran minus1 avg v(out) from=24100.0n to=24300.0n
-meas tran plus0 avg v(out) from=25700.0n to=25900.0n
-meas tran minus0 avg v(out) from=26500.0n to=26700.0n
-meas tran change0 avg v(out) from=28600.0n to=28700.0n
-meas tran change1 avg v(out) from=30200.0n to=30300.0n
-meas tran change2 avg v(out) from=31800.0n to=31900.0n
-meas tran change3 avg v(out) from=33400.0n to=33500.0n
-meas tran change4 avg v(out) from=35000.0n to=35100.0n
-meas tran change5 avg v(out) from=36600.0n to=36700.0n
-meas tran change6 avg v(out) from=38200.0n to=38300.0n
-meas tran change7 avg v(out) from=40200.0n to=40300.0n
-meas tran change8 avg v(out) from=41850.0n to=41950.0n
+meas tran plus10 avg v(out) from=1500.0n to=1700.0n
+meas tran minus10 avg v(out) from=2300.0n to=2500.0n
+meas tran plus9 avg v(out) from=3700.0n to=3900.0n
+meas tran minus9 avg v(out) from=4500.0n to=4700.0n
+meas tran plus8 avg v(out) from=5900.0n to=6100.0n
+meas tran minus8 avg v(out) from=6700.0n to=6900.0n
+meas tran plus7 avg v(out) from=8100.0n to=8300.0n
+meas tran minus7 avg v(out) from=8900.0n to=9100.0n
+meas tran plus6 avg v(out) from=10300.0n to=10500.0n
+meas tran minus6 avg v(out) from=11100.0n to=11300.0n
+meas tran plus5 avg v(out) from=12500.0n to=12700.0n
+meas tran minus5 avg v(out) from=13300.0n to=13500.0n
+meas tran plus4 avg v(out) from=14700.0n to=14900.0n
+meas tran minus4 avg v(out) from=15500.0n to=15700.0n
+meas tran plus3 avg v(out) from=16900.0n to=17100.0n
+meas tran minus3 avg v(out) from=17700.0n to=17900.0n
+meas tran plus2 avg v(out) from=19100.0n to=19300.0n
+meas tran minus2 avg v(out) from=19900.0n to=20100.0n
+meas tran plus1 avg v(out) from=21300.0n to=21500.0n
+meas tran minus1 avg v(out) from=22100.0n to=22300.0n
+meas tran plus0 avg v(out) from=23500.0n to=23700.0n
+meas tran minus0 avg v(out) from=24300.0n to=24500.0n
+meas tran change0 avg v(out) from=25600.0n to=25700.0n
+meas tran change1 avg v(out) from=26800.0n to=26900.0n
+meas tran change2 avg v(out) from=28000.0n to=28100.0n
+meas tran change3 avg v(out) from=29200.0n to=29300.0n
+meas tran change4 avg v(out) from=30400.0n to=30500.0n
+meas tran change5 avg v(out) from=31600.0n to=31700.0n
+meas tran change6 avg v(out) from=32800.0n to=32900.0n
+meas tran change7 avg v(out) from=34400.0n to=34500.0n
+meas tran change8 avg v(out) from=35650.0n to=35750.0n
 
 * gain steps through the register
 let previous = plus0 - minus0

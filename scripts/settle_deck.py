@@ -14,6 +14,21 @@ DELTA = 0.05             # DC input step about the common mode, each sign
 RAMP = 1e-9              # logic edges
 INPUT_RAMP = 5e-9
 
+SETTLE_TIME = 1.0e-6     # each change read over the 100 ns before this
+
+# Waits in clock periods. At ss_cold a level stops moving in the measure's
+# seventh digit 800 ns after a load or a sign swap, and is one step of that
+# digit off 600 ns after a swap. A static read must not start before
+# SETTLE_TIME after its load, so that a slow tail shows as a difference from
+# the change read instead of cancelling in it.
+STATIC_WAIT = 5          # code load to the first static read
+SWAP_WAIT = 3            # sign swap to the second static read
+CHANGE_GAP = 6           # last load of one change to the first of the next
+STOP_MARGIN = 20e-9
+TIME_TOLERANCE = 1e-12
+
+STATIC_CODES = tuple(range(10, -1, -1))
+
 # (new code, input sign, codes loaded on consecutive edges, kind)
 CHANGES = (
     (10, +1, (10,), "0 to 10"),
@@ -66,6 +81,8 @@ class Pwl:
 
 
 def timeline():
+    if STATIC_WAIT * PERIOD < SETTLE_TIME - TIME_TOLERANCE:
+        raise ValueError("a static read would start before the change reads")
     strobe = Pwl("low")
     code = [Pwl("low") for _ in range(4)]
     reset = Pwl("low")
@@ -83,36 +100,50 @@ def timeline():
 
     # static levels of every code, each sign
     index = 2
-    for value in range(10, -1, -1):
+    for value in STATIC_CODES:
         load(index, (value,))
-        at = edge(index)
-        measures.append((f"plus{value}", at + 1.2e-6, at + 1.4e-6))
-        source.set(at + 1.4e-6, 0.5 - DELTA)
-        measures.append((f"minus{value}", at + 2.0e-6, at + 2.2e-6))
-        source.set(at + 2.2e-6, 0.5 + DELTA)
-        index += 12
-    index += 4
+        plus = index + STATIC_WAIT
+        measures.append((f"plus{value}", edge(plus), edge(plus + 1)))
+        source.set(edge(plus + 1), 0.5 - DELTA)
+        minus = plus + 1 + SWAP_WAIT
+        measures.append((f"minus{value}", edge(minus), edge(minus + 1)))
+        source.set(edge(minus + 1), 0.5 + DELTA)
+        index = minus + 2
 
-    # code changes, read over the 100 ns before 1 us
+    # code changes, each after a sign swap one period ahead
     changes = []
     for number, (final, sign, loads, kind) in enumerate(CHANGES):
-        source.set(edge(index) - 0.6e-6, 0.5 + sign * DELTA)
+        source.set(edge(index - 1), 0.5 + sign * DELTA)
         load(index, loads)
         last = edge(index + len(loads) - 1)
-        measures.append((f"change{number}", last + 0.9e-6, last + 1.0e-6))
+        measures.append((f"change{number}", last + SETTLE_TIME - 0.1e-6, last + SETTLE_TIME))
         changes.append((number, final, sign, kind))
-        index += len(loads) - 1 + 8
+        index += len(loads) - 1 + CHANGE_GAP
 
     # reset asserted between edges
     number = len(CHANGES)
-    source.set(edge(index) - 0.6e-6, 0.5 + DELTA)
+    source.set(edge(index - 1), 0.5 + DELTA)
     asserted = edge(index) + PERIOD / 4
     reset.set(asserted, "low")
     reset.set(asserted + PERIOD / 2, "high")
-    measures.append((f"change{number}", asserted + 0.9e-6, asserted + 1.0e-6))
+    measures.append((f"change{number}", asserted + SETTLE_TIME - 0.1e-6, asserted + SETTLE_TIME))
     changes.append((number, 0, +1, "reset mid-run, 7 to 0"))
-    stop = asserted + 1.2e-6
+    stop = asserted + SETTLE_TIME + STOP_MARGIN
+
+    quiet(measures, (strobe, *code, reset, source))
     return strobe, code, reset, source, measures, changes, stop
+
+
+def quiet(measures, sources):
+    """Raises when a stimulus moves inside a read window."""
+    for pwl in sources:
+        for (begin, before), (end, after) in zip(pwl.points, pwl.points[1:]):
+            if before == after:
+                continue
+            for _, start, stop in measures:
+                if begin < stop - TIME_TOLERANCE and end > start + TIME_TOLERANCE:
+                    raise ValueError(f"a stimulus moves from {begin} s to {end} s, "
+                                     f"inside the read from {start} s to {stop} s")
 
 
 def deck():
@@ -129,7 +160,8 @@ def deck():
     write("* then each change is read over the 100 ns before 1 us and compared with the")
     write("* static level of the same code and sign, about that code's own midpoint so")
     write("* that offset cancels. The static levels also give the gain steps through the")
-    write("* register, which a crossed select wire would break.")
+    write("* register, which a crossed select wire would break. No static read starts")
+    write("* earlier than 1 us after its load, so none is less settled than a change read.")
     write("")
     for name in ("vga_channel", "embvga"):
         write(f'.include "spice/{name}.spice"')
@@ -162,10 +194,11 @@ def deck():
     write("* The kit's flip-flops missed clock edges under trap with the default")
     write("* truncation tolerance, so gear with trtol=1 is used.")
     write("option method=gear trtol=1")
-    write("* A 2 ns step limit gave every level the same to seven digits as 1 ns, at")
-    write("* tt and ff_hot with the extracted core, in little more than half the time.")
+    write("* A 2 ns step limit gave every level the same to seven digits as 1 ns at tt")
+    write("* and ff_hot, and 4 ns the same as 2 ns at tt, ss_cold and ff_hot, with the")
+    write("* extracted core.")
     write("save v(out)")
-    write(f"tran 2n {ns(stop)} 0 2n")
+    write(f"tran 4n {ns(stop)} 0 4n")
     write("")
     write("* static and change levels")
     for name, start, end in measures:
