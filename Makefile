@@ -21,18 +21,38 @@ GAIN_REG_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GAIN_REG_PORTS := clk rst_n strobe code0 code1 code2 code3 \
                   sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
 
-# Logic simulation
-logic: rtl/gain_reg.sv tb/gain_reg_tb.sv
+# Logic simulation, on the RTL and again on the gate netlist
+# Each run must finish and print its own check count, and the failures of
+# both runs add up to one figure. The testbench's messages go to stderr, so
+# that stdout holds the figures alone.
+logic:       GAIN_REG_RUNS := rtl gate
+logic_gates: GAIN_REG_RUNS := gate
+logic logic_gates: rtl/gain_reg.sv tb/gain_reg_tb.sv $(GAIN_REG_DIR)/gain_reg.v
 	@mkdir -p $(GAIN_REG_DIR)
-	iverilog -g2012 -o $(GAIN_REG_DIR)/gain_reg_tb.vvp rtl/gain_reg.sv tb/gain_reg_tb.sv
-	cd $(GAIN_REG_DIR) && vvp -n gain_reg_tb.vvp
-
-# Same testbench on the gate netlist, with unit cell delays
-logic_gates: $(GAIN_REG_DIR)/gain_reg.v tb/gain_reg_tb.sv
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $(GAIN_REG_DIR)/gain_reg_gates_tb.vvp \
-	  $(GAIN_REG_CELLS)/primitives.v $(GAIN_REG_CELLS)/sky130_fd_sc_hd.v \
-	  $(GAIN_REG_DIR)/gain_reg.v tb/gain_reg_tb.sv
-	cd $(GAIN_REG_DIR) && vvp -n gain_reg_gates_tb.vvp
+	@grep -q 'sky130_fd_sc_hd__df' $(GAIN_REG_DIR)/gain_reg.v || \
+	  { echo "$@: no flip-flop cells in $(GAIN_REG_DIR)/gain_reg.v" >&2; exit 1; }
+	@total=0; \
+	for run in $(GAIN_REG_RUNS); do \
+	  case $$run in \
+	    rtl)  sources="rtl/gain_reg.sv" ;; \
+	    gate) sources="-DFUNCTIONAL -DUNIT_DELAY=#1 $(GAIN_REG_CELLS)/primitives.v \
+	                   $(GAIN_REG_CELLS)/sky130_fd_sc_hd.v $(GAIN_REG_DIR)/gain_reg.v" ;; \
+	  esac; \
+	  image=$(GAIN_REG_DIR)/gain_reg_$${run}_tb.vvp; log=$(GAIN_REG_DIR)/gain_reg_$${run}_tb.log; \
+	  rm -f $$image $$log; \
+	  iverilog -g2012 -o $$image $$sources tb/gain_reg_tb.sv || exit 1; \
+	  (cd $(GAIN_REG_DIR) && vvp -n $$(basename $$image)) > $$log 2>&1; status=$$?; \
+	  grep -v -E '^(checks|failures) = ' $$log | head -n 40 >&2; \
+	  checks=$$(awk '$$1 == "checks" && $$2 == "=" { print $$3 }' $$log); \
+	  failures=$$(awk '$$1 == "failures" && $$2 == "=" { print $$3 }' $$log); \
+	  if [ $$status -ne 0 ] || ! grep -q '\$$finish called' $$log; then \
+	    echo "$@: the $$run run did not finish (exit $$status), see $$log" >&2; exit 1; fi; \
+	  if ! echo "$$checks" | grep -qx '[0-9][0-9]*' || ! echo "$$failures" | grep -qx '[0-9][0-9]*'; then \
+	    echo "$@: the $$run run printed no single check and failure count, see $$log" >&2; exit 1; fi; \
+	  echo "$${run}_checks = $$checks"; \
+	  total=$$((total + failures)); \
+	done; \
+	echo "failures = $$total"
 
 # Synthesis and transistor netlist
 rtl: $(GAIN_REG_DIR)/gain_reg.spice
@@ -73,7 +93,12 @@ doc/vga_core_layout.png: $(CORE_GDS) layout/picture.py
 
 CONFIG      := signoff/embvga.toml
 CORE_CONFIG := signoff/vga_core.toml
-BENCHES     := gain noise thd ac stability offset settle startup channel
+JOBS        ?= 4
+TYPICAL_DIR := $(BUILD)/typical
+
+# every bench of $(CONFIG), settle first because it runs longest
+TYPICAL_BENCHES := settle model flow channel startup gain thd stability noise \
+                   ac offset bias logic
 
 # measurement tests, then every check of both sign-off configurations
 # Both configurations run even when the first fails, so that CI prints both
@@ -87,9 +112,11 @@ test: rtl layout
 
 check: test
 
-# each bench of the channel once at the typical corner
+# each bench of the channel once at the typical corner, without mismatch
+# samples, JOBS at a time
 typical: rtl layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt | head -1; done
+	@$(PYTHON) scripts/typical.py $(CONFIG) --jobs $(JOBS) --out $(TYPICAL_DIR) \
+	  $(TYPICAL_BENCHES)
 
 # ---------------------------------------------------------------------------
 # Housekeeping
@@ -142,3 +169,87 @@ crossings: rtl layout
 	while read config bench corner rest; do cat $(CROSSINGS_DIR)/$$bench-$$corner.log; done < $(CROSSINGS_DIR)/runs; \
 	if [ -s $(CROSSINGS_DIR)/failed ]; then cat $(CROSSINGS_DIR)/failed; status=1; fi; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Datasheet characterisation
+# ---------------------------------------------------------------------------
+
+.PHONY: zin iip3 psrr power
+
+DATASHEET_CONFIG   := benches/datasheet.toml
+DATASHEET_DIR      := $(BUILD)/datasheet
+DATASHEET_CORNERS  := tt ss_cold ss_hot ff_hot
+DATASHEET_TABLE    := $(PYTHON) scripts/datasheet_table.py
+DATASHEET_ZIN      := zin_ohm_c{code}_100k,zin_deg_c{code}_1meg,gain_pin_db_c{code}_100k,gain_source_db_c{code}_100k
+DATASHEET_IIP3     := iip3_dbv_c10_50mv,iip3_dbm_c10_50mv,im3_dbc_c10_50mv,iip3_dbv_c10_25mv,im3_low_slope_c10,im3_high_slope_c10,iip3_dbv_c0_50mv,iip3_dbv_c0_25mv,im3_low_slope_c0,im3_high_slope_c0
+DATASHEET_PSRR     := psrr_db_c10,psrr_db_c0,supply_gain_db_c10,supply_gain_db_c0,gain_pin_db_c10
+DATASHEET_POWER    := $(foreach corner,$(DATASHEET_CORNERS),signoff/embvga.toml:$(corner)) \
+                      $(foreach corner,$(CROSSINGS),benches/crossings.toml:$(corner))
+
+# Runs bench $(1) from each config:corner of $(2), two at a time, keeping each
+# run's log and exit status beside its folder. The table script reads both and
+# fails on a run that failed.
+define datasheet_runs
+	@mkdir -p $(DATASHEET_DIR)
+	@for run in $(2); do echo "$${run%:*} $(1) $${run##*:}"; done > $(DATASHEET_DIR)/$(1).runs
+	@xargs -P 2 -L 1 sh -c 'rm -rf $(DATASHEET_DIR)/$$1-$$2 $(DATASHEET_DIR)/$$1-$$2.rc; \
+	  signoff sim $$0 $$1 -j 1 --corner $$2 --out $(DATASHEET_DIR)/$$1-$$2 \
+	  > $(DATASHEET_DIR)/$$1-$$2.log 2>&1; echo $$? > $(DATASHEET_DIR)/$$1-$$2.rc' \
+	  < $(DATASHEET_DIR)/$(1).runs
+	@while read config bench corner; do cat $(DATASHEET_DIR)/$$bench-$$corner.log; done \
+	  < $(DATASHEET_DIR)/$(1).runs
+endef
+
+datasheet_folders = $(foreach run,$(2),$(DATASHEET_DIR)/$(1)-$(lastword $(subst :, ,$(run))))
+
+# input impedance and gain from the pin and from 50 ohm, codes 0 to 10
+zin: rtl layout
+	$(call datasheet_runs,zin,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
+	@$(DATASHEET_TABLE) zin $(call datasheet_folders,zin,$(DATASHEET_CORNERS)) \
+	  --figures "$(DATASHEET_ZIN)" --codes 0-10 \
+	  > $(DATASHEET_DIR)/zin.md; status=$$?; cat $(DATASHEET_DIR)/zin.md; exit $$status
+
+# two-tone intercept at codes 10 and 0, two tone levels each
+iip3: rtl layout
+	$(call datasheet_runs,iip3,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
+	@$(DATASHEET_TABLE) iip3 $(call datasheet_folders,iip3,$(DATASHEET_CORNERS)) \
+	  --figures "$(DATASHEET_IIP3)" \
+	  > $(DATASHEET_DIR)/iip3.md; status=$$?; cat $(DATASHEET_DIR)/iip3.md; exit $$status
+
+# supply rejection at 1 MHz, codes 10 and 0
+psrr: rtl layout
+	$(call datasheet_runs,psrr,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
+	@$(DATASHEET_TABLE) psrr $(call datasheet_folders,psrr,$(DATASHEET_CORNERS)) \
+	  --figures "$(DATASHEET_PSRR)" \
+	  > $(DATASHEET_DIR)/psrr.md; status=$$?; cat $(DATASHEET_DIR)/psrr.md; exit $$status
+
+# channel power at every corner and crossing
+# The channel bench's rows are judged at every corner named, so a run that
+# misses one still counts here when every row was measured.
+power: rtl layout
+	$(call datasheet_runs,channel,$(DATASHEET_POWER))
+	@$(DATASHEET_TABLE) channel $(call datasheet_folders,channel,$(DATASHEET_POWER)) \
+	  --figures power_mw --rows channel_gain,channel_span,power \
+	  > $(DATASHEET_DIR)/power.md; status=$$?; cat $(DATASHEET_DIR)/power.md; exit $$status
+
+# ---------------------------------------------------------------------------
+# Model sweeps
+# ---------------------------------------------------------------------------
+
+.PHONY: sweep nf
+
+MODEL_CONFIG := benches/model.toml
+SWEEP_TEMPS  := -40,-15,10,35,60,85
+
+# gain at every code from -40 to 85 C, block simulations at each temperature;
+# the plots need matplotlib in PYTHON
+sweep: rtl layout
+	rm -rf $(BUILD)/sweep
+	signoff sim $(MODEL_CONFIG) model_sweep --corner tt --at temp=$(SWEEP_TEMPS) -j 2 --out $(BUILD)/sweep
+	$(PYTHON) scripts/model_plots.py sweep $(BUILD)/sweep doc/gain_vs_code.png
+
+# noise figure from 50 ohm against gain, with the channel's at codes 0, 5, 10
+nf: rtl layout
+	rm -rf $(BUILD)/nf
+	signoff sim $(MODEL_CONFIG) model_nf --corner tt -j 1 --out $(BUILD)/nf
+	$(PYTHON) scripts/model_plots.py nf $(BUILD)/nf doc/nf_vs_gain.png
