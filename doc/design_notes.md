@@ -476,6 +476,32 @@ startup bench does, and 0.08 nA at ss_cold with the fault (signoff sim, bias
 bench). The channel's startup rows are unchanged and still run at every
 corner.
 
+**Settle bench, shortened again.** A probe of the channel with the extracted
+core (0 to 10 and back, and a sign swap at codes 10 and 0, each level
+averaged over one clock period) showed the output still in the measure's
+seventh digit (0.1 uV) 800 ns after a load or a sign swap at ss_cold, and a
+little sooner at tt. The first static read of each code now starts 1.0 us
+after its load instead of 1.2 us, the changes follow each other every 1.2 us
+instead of 1.6 us with the input sign swapped one clock period ahead of each
+change, the run stops 20 ns after its last read, and the step limit is 4 ns.
+The run is 35.8 us long instead of 42.2 us. Every one of the 33 levels, 10
+steps and 9 errors read the same to seven digits as the old deck at tt and
+ss_cold, and as the 2 ns step limit at ff_hot (signoff sim, settle bench,
+extracted core), in 716 and 723 s against 1053 and 1086 s. The sequence and
+its input signs, the 1 us read point with its 100 ns window, the 200 ns
+static windows, the 600 ns wait after a sign swap, the clock, the levels, the
+source impedances and the edges are unchanged, and no static read starts
+earlier than 1 us after its load, so a slow tail still shows against the
+change read. The settling figure of 3.04e-05 dB at ss_cold (changes 10 to 0
+and 13 to 0) is the one 0.1 uV step by which the static read, 600 ns after
+its sign swap, is still short of its final level.
+
+`make typical` now runs the benches side by side through scripts/typical.py
+(settle first) and prints signoff's own table rows at the end. It took
+12 min 31 s at JOBS=2 against 1293 s one after another. It runs without
+mismatch samples, so gain_step and the offset stretch row are left to the
+sign-off run.
+
 ## 12 Model
 
 embvga/model.py carries the gain equation stage by stage, each stage with the
