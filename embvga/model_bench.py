@@ -42,6 +42,18 @@ PLACEMENTS = {
 }
 SWING_LEVELS = (0.15, 0.30, 0.45, 0.60, 0.80, 1.00, 1.15, 1.30, 1.45)
 
+# control lines that step the selects from code 0 to 10 in one loaded circuit
+CODE_LOOP = [
+    "let high = @vdd[dc]",
+    "let code = 0",
+    "dowhile code < 11",
+    "  if code > 0",
+    "    alter vsel{$&code} dc = $&high",
+    "    let previous = code - 1",
+    "    alter vsel{$&previous} dc = 0",
+    "  end",
+]
+
 PAIR_SWEEP = (1.235, 1.515, 0.005)   # gate voltage over the string, both devices, V
 PAIR_STEP = 0.0025                   # drain and source each way, so vds is 10 mV across
 DRIVE_SWEEP = (-0.15, 0.15, 0.005)   # v of the balanced drive, V
@@ -169,14 +181,7 @@ def taps_deck():
         "xtaps vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vgc vg2 vdd 0 vga_tap_string",
         ".control",
         "set num_threads=1",
-        "let high = @vdd[dc]",
-        "let code = 0",
-        "dowhile code < 11",
-        "  if code > 0",
-        "    alter vsel{$&code} dc = $&high",
-        "    let previous = code - 1",
-        "    alter vsel{$&previous} dc = 0",
-        "  end",
+    ] + CODE_LOOP + [
         "  op",
         "  let tap = v(vgc)",
         "  let low = v(vg2)",
@@ -268,26 +273,24 @@ def opamp_deck():
 # Channel deck
 # -----------------------------------------------------------------------------
 
-def channel_deck():
-    lines = [
+def channel_lines(source, resistor, fixture):
+    """The channel between the references and its load, from a 50 ohm source."""
+    return [
         f'.include "{ROOT}/spice/vga_channel.spice"',
         "vdd   vdd   0     {vdd}",
         f'.include "{ROOT}/benches/fixture/references.sp"',
-        "vsrc  src   0     dc 0.50 ac 1",
-        "rsrc  src   in    50 noisy=0",
-        f'.include "{ROOT}/benches/fixture/code0.sp"',
+        f"vsrc  src   0     {source}",
+        f"rsrc  src   in    {resistor}",
+        f'.include "{ROOT}/benches/fixture/{fixture}.sp"',
         "xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel",
         ".control",
         "set num_threads=1",
+    ]
+
+def channel_deck():
+    lines = channel_lines("dc 0.50 ac 1", "50 noisy=0", "code0") + [
         "set sqrnoise",
-        "let high = @vdd[dc]",
-        "let code = 0",
-        "dowhile code < 11",
-        "  if code > 0",
-        "    alter vsel{$&code} dc = $&high",
-        "    let previous = code - 1",
-        "    alter vsel{$&previous} dc = 0",
-        "  end",
+    ] + CODE_LOOP + [
         "  ac lin 1 100k 100k",
         "  let gain = db(v(out)/v(in))",
         '  echo "gain_$&code = $&gain"',
@@ -302,16 +305,7 @@ def channel_deck():
 
 def channel_noise_deck():
     """Noise at 1 MHz and code 10, as the noise bench."""
-    lines = [
-        f'.include "{ROOT}/spice/vga_channel.spice"',
-        "vdd   vdd   0     {vdd}",
-        f'.include "{ROOT}/benches/fixture/references.sp"',
-        "vsrc  src   0     dc 0.50 ac 1",
-        "rsrc  src   in    50 noisy=0",
-        f'.include "{ROOT}/benches/fixture/code10.sp"',
-        "xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel",
-        ".control",
-        "set num_threads=1",
+    lines = channel_lines("dc 0.50 ac 1", "50 noisy=0", "code10") + [
         "set sqrnoise",
         "noise v(out) vsrc lin 1 1meg 1meg 1",
         "setplot noise1",
@@ -331,16 +325,7 @@ THD_CYCLES = 3          # analysed, after two cycles of start
 
 def channel_thd_deck():
     """A shorter copy of the thd bench: 100 mV peak at the pin, 1 MHz, code 10."""
-    lines = [
-        f'.include "{ROOT}/spice/vga_channel.spice"',
-        "vdd   vdd   0     {vdd}",
-        f'.include "{ROOT}/benches/fixture/references.sp"',
-        "vsrc  src   0     dc 0.50 ac 1 sin(0.50 0.1 1meg)",
-        "rsrc  src   in    50",
-        f'.include "{ROOT}/benches/fixture/code10.sp"',
-        "xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel",
-        ".control",
-        "set num_threads=1",
+    lines = channel_lines("dc 0.50 ac 1 sin(0.50 0.1 1meg)", "50", "code10") + [
         "ac lin 1 1meg 1meg",
         f"let amplitude = {model.THD_AMPLITUDE} / mag(v(in)/v(src))",
         "alter @vsrc[sin] = [ 0.50 $&amplitude 1meg ]",
@@ -437,16 +422,7 @@ def worst_error(model_db, channel_db):
 
 def channel_figure_deck(code):
     """Noise figure from the 50 ohm source at one code, the source's own noise counted."""
-    lines = [
-        f'.include "{ROOT}/spice/vga_channel.spice"',
-        "vdd   vdd   0     {vdd}",
-        f'.include "{ROOT}/benches/fixture/references.sp"',
-        "vsrc  src   0     dc 0.50 ac 1",
-        "rsrc  src   in    50",
-        f'.include "{ROOT}/benches/fixture/code0.sp"',
-        "xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel",
-        ".control",
-        "set num_threads=1",
+    lines = channel_lines("dc 0.50 ac 1", "50", "code0") + [
         "set sqrnoise",
     ]
     if code:

@@ -40,7 +40,7 @@ done
 # Routed timing at both corners
 # The SDC is read again from flow/ so that the derates are certain to be in
 # force, whatever the flow's own copy has kept.
-cat > final_sta.tcl <<'TCL'
+cat > routed_design.tcl <<'TCL'
 source $::env(SCRIPTS_DIR)/util.tcl
 source $::env(SCRIPTS_DIR)/read_liberty.tcl
 read_db $::env(RESULTS_DIR)/6_final.odb
@@ -49,26 +49,21 @@ set_propagated_clock [all_clocks]
 foreach corner $::env(CORNERS) {
   read_spef -corner $corner $::env(RESULTS_DIR)/6_final.spef
 }
+TCL
+{ cat routed_design.tcl; cat <<'TCL'
 foreach corner $::env(CORNERS) {
   puts "slack $corner setup [worst_slack -max -corner $corner]"
   puts "slack $corner hold [worst_slack -min -corner $corner]"
 }
 TCL
+} > final_sta.tcl
 "${orfs[@]}" run RUN_SCRIPT="$work/final_sta.tcl" RUN_LOG_NAME_STEM=final_sta \
   > sta.log 2>&1 || fail "routed timing failed, see $work/sta.log"
 
 # Datasheet timing at both corners
 # Pin times, clk-to-sel delays and the shortest clk period go to
 # timing.rpt, beside the figures and not among them.
-cat > datasheet_sta.tcl <<'TCL'
-source $::env(SCRIPTS_DIR)/util.tcl
-source $::env(SCRIPTS_DIR)/read_liberty.tcl
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_sdc $::env(SDC_FILE)
-set_propagated_clock [all_clocks]
-foreach corner $::env(CORNERS) {
-  read_spef -corner $corner $::env(RESULTS_DIR)/6_final.spef
-}
+{ cat routed_design.tcl; cat <<'TCL'
 
 # Worst path of a kind
 # Path ends die with the next search, so their values are copied at once.
@@ -142,6 +137,7 @@ foreach clock_period {20.0 200.0} {
 }
 close $report
 TCL
+} > datasheet_sta.tcl
 rm -f timing.rpt
 TIMING_REPORT="$work/timing.rpt" "${orfs[@]}" run RUN_SCRIPT="$work/datasheet_sta.tcl" \
   RUN_LOG_NAME_STEM=datasheet_sta > datasheet_sta.log 2>&1 \
