@@ -235,12 +235,6 @@ def gain(channel, code, frequency=GAIN_FREQUENCY):
     return (s["b2"] * o2 - s["b1"] * o1) * s["e3"]
 
 
-def ideal_gain(channel, code):
-    """The multiplier equation alone: 2 K' R (Rf/Ri) Vc with Vc from the string."""
-    vc = channel.vgc[code] - channel.vg2
-    return 2 * channel.m2.kprime * channel.r1 * (channel.r4 / channel.r3) * vc
-
-
 def gain_db(channel, code, frequency=GAIN_FREQUENCY):
     return 20 * np.log10(abs(gain(channel, code, frequency)))
 
