@@ -108,10 +108,18 @@ model. The worst value over the corners is given, with its corner.
 | span from code 0 to code 10 | 18 to 22 dB | 19.65 dB (highest 19.95 dB) | ss_hot | extracted core | met |
 | power | 8 mW at tt | 6.62 mW | tt | extracted core | met |
 | output offset, 3 sigma (stretch) | 50 mV | -39.2 mV | tt | extracted core | met |
-| register testbench failures | 0 | 0 | RTL | logic simulation | met |
+| register testbench failures | 0 | 0 | RTL in that run, RTL and gate netlist since (run typical) | logic simulation | met |
 | setup and hold slack, 5 % derate | 0 ns | 13.89 and 0.34 ns | slow and fast Liberty | routed register | met |
 | routing and DRC violations | 0 | 0 | | routed register | met |
-| model against transistors | 0.3 dB | | | | not built, pending |
+| model against transistors, every code | 0.3 dB | 0.048 dB | ss_cold, code 0 | model and extracted core | met (run model, see below) |
+
+The model row was added after that run. Its figure comes from
+`signoff sim signoff/embvga.toml model` at each of the four corners (commit
+1ad29bd), which read 0.039, 0.048, 0.023 and 0.046 dB at tt, ss_cold, ss_hot
+and ff_hot. doc/datasheet.md gives every figure at every corner, the gain of
+every code, the input impedance, the noise figure, the intercept, the supply
+rejection, the power at the crossings and the register's timing, each with
+its source and run.
 
 The same run's `signoff run signoff/vga_core.toml` ended SIGNOFF PASS: no DRC
 error in the kit's KLayout deck or in Magic's full rules for vga_core and for
@@ -119,10 +127,9 @@ the op-amp cell alone, an LVS match of both (123 and 45 devices), 8.95 pF of
 extracted wiring capacitance in the core, and the peaking row above. The core
 is 751.1 x 176.0 um (0.132 mm2). Full-scale gain spreads with mobility from
 7.57 dB at ff_hot to 16.10 dB at ss_cold (gain bench, first mismatch
-sample of each corner). The three planted faults
-of the channel and the layout fault of the core were each caught.
-signoff/pending lists every part not built yet; figures at the crossings are
-in doc/design_notes.md, section 10.
+sample of each corner). The planted faults
+of the channel and the layout fault of the core were each caught. Figures at
+the crossings are in doc/design_notes.md, section 10, and the datasheet.
 
 ## 3 Use
 
@@ -130,9 +137,12 @@ The project needs the `signoff` command, the project's tested sign-off tool,
 with ngspice, Yosys, Icarus Verilog, Magic, Netgen and KLayout on the PATH and
 the SKY130 PDK under PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which
-lists every row not yet met and every part not yet built.
+lists every row not yet met and every part not yet built. The list is empty
+now, since every row, part and planted fault of the specification is built.
 
-Each bench of the channel, once at the typical corner, with its figures:
+Every bench of the channel side by side at the typical corner, without the
+mismatch samples, ending with a table of rows, limits, figures and sources
+(JOBS=4 runs at a time by default):
 
     make typical
 
@@ -149,13 +159,23 @@ from source:
 `make test` runs the measurement tests with pytest, then
 `signoff run signoff/vga_core.toml` (DRC, LVS, extraction and the core's own
 row) and `signoff run signoff/embvga.toml` (every row of the channel, on the
-extracted core). The Python measurements need numpy and the layout scripts
-the klayout module; CI installs numpy, scipy, pytest and klayout in a virtual
+extracted core). The Python measurements and the model need numpy and scipy
+in the python3 on the PATH, and the layout scripts the klayout module. CI
+installs numpy, scipy, pytest and klayout in a virtual
 environment.
 
 Each channel bench once at the three crossings of the corners, outside CI:
 
     make crossings
+
+The datasheet's sweeps, outside CI. `make sweep` runs the model over every
+code from -40 to 85 C and writes doc/gain_vs_code.png, and `make nf` writes
+the noise figure against gain, doc/nf_vs_gain.png. Both need matplotlib in
+PYTHON. `make zin`, `make iip3`, `make psrr` and `make power` run the
+characterisation benches of benches/datasheet.toml at every corner (power
+also at the crossings) and print their tables:
+
+    make sweep nf zin iip3 psrr power
 
 ## 4 Layout of the project
 
@@ -165,9 +185,9 @@ Each channel bench once at the three crossings of the corners, outside CI:
 | layout/ | klayout.db scripts of the drawn core and its picture |
 | rtl/, tb/ | the gain register and its self-checking testbench |
 | benches/ | ngspice decks of every bench, and benches/blocks/ for block design |
-| embvga/ | measurements run after the benches (THD, gain, noise shares) |
-| scripts/ | synthesis, netlist writer, and the settle and stability deck generators |
+| embvga/ | the model and its command bench, and the measurements run after the benches (THD, gain, noise shares, intercept) |
+| scripts/ | synthesis, netlist writer, the settle and stability deck generators, the typical runner and the datasheet's tables and plots |
 | flow/ | the register's OpenROAD flow on sky130hd |
 | signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
 | tests/ | measurement tests, planted faults |
-| doc/ | design review, design notes and the picture of the drawn core (written by make picture) |
+| doc/ | datasheet, design review, design notes, and the plots of the core (make picture), the gain sweep (make sweep) and the noise figure (make nf) |
