@@ -78,15 +78,17 @@ The pins of the top level are listed below.
 
 ## 2 Results
 
-The figures below come from one run of .ci/run on a clean clone (commit
-7c1a03a, 25 min 32 s). Its `signoff run signoff/embvga.toml` simulated the
+The figures below come from one run of .ci/run on a clean clone with nothing
+beside it and an empty HOME (commit ba7a0bb, 18 min 5 s). Both configurations
+ended SIGNOFF PASS, with signoff/pending empty. Its `signoff run signoff/embvga.toml` simulated the
 whole channel with the core as extracted from its layout (capacitance only)
 and every other block as transistors, the register synthesised to
 sky130_fd_sc_hd cells, over the corners tt (1.80 V, 27 C), ss_cold (1.62 V,
 -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Rows marked
 "extracted core" are judged with the drawn core in place, and A3, A4, the tap
-string and the bias are schematic in every one of them. None comes from a
-model. The worst value over the corners is given, with its corner.
+string and the bias are schematic in every one of them. Only the model row
+compares the Python model with the transistors. The worst value over the
+corners is given, with its corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -108,18 +110,15 @@ model. The worst value over the corners is given, with its corner.
 | span from code 0 to code 10 | 18 to 22 dB | 19.65 dB (highest 19.95 dB) | ss_hot | extracted core | met |
 | power | 8 mW at tt | 6.62 mW | tt | extracted core | met |
 | output offset, 3 sigma (stretch) | 50 mV | -39.2 mV | tt | extracted core | met |
-| register testbench failures | 0 | 0 | RTL in that run, RTL and gate netlist since (run typical) | logic simulation | met |
+| register testbench failures | 0 | 0 | RTL and gate netlist | logic simulation | met |
 | setup and hold slack, 5 % derate | 0 ns | 13.89 and 0.34 ns | slow and fast Liberty | routed register | met |
 | routing and DRC violations | 0 | 0 | | routed register | met |
-| model against transistors, every code | 0.3 dB | 0.048 dB | ss_cold, code 0 | model and extracted core | met (run model, see below) |
+| model against transistors, every code | 0.3 dB | 0.048 dB | ss_cold, code 0 | model and extracted core | met |
 
-The model row was added after that run. Its figure comes from
-`signoff sim signoff/embvga.toml model` at each of the four corners (commit
-1ad29bd), which read 0.039, 0.048, 0.023 and 0.046 dB at tt, ss_cold, ss_hot
-and ff_hot. doc/datasheet.md gives every figure at every corner, the gain of
-every code, the input impedance, the noise figure, the intercept, the supply
-rejection, the power at the crossings and the register's timing, each with
-its source and run.
+doc/datasheet.md gives every figure at every corner, the gain of every code,
+the input impedance, the noise figure, the intercept, the supply rejection,
+the power at the crossings and the register's timing, each with its source
+and run.
 
 The same run's `signoff run signoff/vga_core.toml` ended SIGNOFF PASS: no DRC
 error in the kit's KLayout deck or in Magic's full rules for vga_core and for
@@ -127,8 +126,12 @@ the op-amp cell alone, an LVS match of both (123 and 45 devices), 8.95 pF of
 extracted wiring capacitance in the core, and the peaking row above. The core
 is 751.1 x 176.0 um (0.132 mm2). Full-scale gain spreads with mobility from
 7.57 dB at ff_hot to 16.10 dB at ss_cold (gain bench, first mismatch
-sample of each corner). The planted faults
-of the channel and the layout fault of the core were each caught. Figures at
+sample of each corner). The four planted faults
+of the channel and the layout fault of the core were each caught: the bias
+without its start-up pull-up (0.08 nA at ss_cold), the register without its
+clamp (8144 failures over both netlists), the core's gates swapped (167 to
+175 deg), the core's reference tied to vcm (model error 6.23 to 6.27 dB), and
+the pair's gate tracks shorted in the layout (LVS). Figures at
 the crossings are in doc/design_notes.md, section 10, and the datasheet.
 
 ## 3 Use

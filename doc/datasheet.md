@@ -33,14 +33,12 @@ The runs are listed below. Every run used the locked corners: tt (1.80 V,
 (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low), and where named the
 crossings ff_cold_reshigh (ff, high, 1.62 V, -40 C), ff_hot_lowvdd (ff, low,
 1.62 V, 85 C) and ss_hot_reslow (ss, low, 1.62 V, 85 C). The circuits and
-the layout scripts are the same in every run listed, since spice/ and
-layout/ have not changed after commit 7c1a03a. Of the benches of the
-sign-off rows only the settle bench has changed since (a1b1f69, a shorter
-timeline), and every level it reads stayed the same to seven digits.
+the layout scripts are the same in every run listed, and the run CI read
+every row's figure as the runs before it did.
 
 | run | command | commit |
 |---|---|---|
-| CI | .ci/run on a clean clone: `signoff run` on both configurations | 7c1a03a |
+| CI | .ci/run on a clean clone: `signoff run` on both configurations, SIGNOFF PASS | ba7a0bb |
 | corners | `signoff sim signoff/embvga.toml BENCH --corner C` for noise, thd, ac, stability, startup and bias at ss_cold, ss_hot and ff_hot | 86045a8 |
 | typical | `make typical` at JOBS=2, every bench at tt without mismatch samples | 9b745ec, Makefile as in 9e169e2 |
 | settle | `signoff sim signoff/embvga.toml settle --corner C` at ss_cold, ss_hot and ff_hot | a1b1f69 |
