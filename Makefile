@@ -236,7 +236,7 @@ power: rtl layout
 # Model sweeps
 # ---------------------------------------------------------------------------
 
-.PHONY: sweep nf
+.PHONY: sweep nf delta
 
 MODEL_CONFIG := benches/model.toml
 SWEEP_TEMPS  := -40,-15,10,35,60,85
@@ -253,3 +253,14 @@ nf: rtl layout
 	rm -rf $(BUILD)/nf
 	signoff sim $(MODEL_CONFIG) model_nf --corner tt -j 1 --out $(BUILD)/nf
 	$(PYTHON) scripts/model_plots.py nf $(BUILD)/nf doc/nf_vs_gain.png
+
+# the mismatch terms of the first step, 30 fixed-seed samples at each corner
+DELTA_CORNERS := tt ss_cold ss_hot ff_hot
+
+delta: rtl layout
+	rm -rf $(addprefix $(BUILD)/delta/,$(DELTA_CORNERS))
+	for corner in $(DELTA_CORNERS); do \
+	  signoff sim $(MODEL_CONFIG) model_delta --corner $$corner --samples 30 -j 4 \
+	    --out $(BUILD)/delta/$$corner > $(BUILD)/delta/$$corner.log 2>&1 || exit 1; \
+	done
+	$(PYTHON) scripts/model_plots.py delta $(addprefix $(BUILD)/delta/,$(DELTA_CORNERS))

@@ -16,7 +16,7 @@ the finite loop gain of every op-amp.
 from dataclasses import dataclass, replace
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from embvga.harmonics import distortion
 
@@ -237,6 +237,80 @@ def gain(channel, code, frequency=GAIN_FREQUENCY):
 
 def gain_db(channel, code, frequency=GAIN_FREQUENCY):
     return 20 * np.log10(abs(gain(channel, code, frequency)))
+
+
+# -----------------------------------------------------------------------------
+# Step budget
+# -----------------------------------------------------------------------------
+# delta is an offset on Vc at every code, taken as a fall of M1's Vt, so
+# that each mismatch term can be compared in millivolts.
+
+STEP_LIMITS_DB = (1.6, 2.4)
+
+
+def with_delta(channel, delta):
+    return replace(channel, m1=replace(channel.m1, vt=channel.m1.vt - delta))
+
+
+def first_step_db(channel, delta=0.0):
+    """Step from code 0 to code 1 with an offset delta on Vc."""
+    shifted = with_delta(channel, delta)
+    return gain_db(shifted, 1) - gain_db(shifted, 0)
+
+
+def delta_window(channel, reach=0.02):
+    """The offsets on Vc, low and high in V, at which the first step meets its limits."""
+    low, high = STEP_LIMITS_DB
+
+    def miss(delta, limit):
+        return first_step_db(channel, delta) - limit
+
+    try:
+        return (brentq(miss, 0.0, reach, args=(low,)), brentq(miss, -reach, 0.0, args=(high,)))
+    except ValueError:
+        raise ModelError("the first step does not cross its limits within the reach of delta") from None
+
+
+def equivalent_delta(channel, changed, reach=0.02):
+    """The offset on Vc that moves the gain of code 0 as far as changed does."""
+    target = gain_db(changed, 0)
+
+    def miss(delta):
+        return gain_db(with_delta(channel, delta), 0) - target
+
+    try:
+        return brentq(miss, -reach, reach)
+    except ValueError:
+        raise ModelError("the change moves code 0 further than the reach of delta") from None
+
+
+def matched(channel):
+    """The channel with M1 made the same device as M2."""
+    return replace(channel, m1=replace(channel.m2))
+
+
+def delta_terms(channel, vos1, vos2, resistors, vc0_error):
+    """Each mismatch term as an offset on Vc, in V, against the channel with matched devices.
+
+    The pair's term takes every difference of M1 from M2 (Vt, K', theta)
+    through the gain of code 0. An op-amp offset moves its source and with it
+    the mid-channel potential of its device by half as much, since the drain
+    stays at the pin. resistors holds measured values of r1 to r6, of which
+    only the ratios between the two sides are taken, so that a common change
+    of gain is not read as an offset. vc0_error is the string's own error at
+    tap 0.
+    """
+    base = matched(channel)
+    terms = {"pair": equivalent_delta(base, channel), "opamps": -(vos1 - vos2) / 2}
+    split = np.sqrt(resistors["r1"] / resistors["r2"])
+    terms["r1_r2"] = equivalent_delta(base, replace(base, r1=base.r1 * split, r2=base.r2 / split))
+    measured = (resistors["r4"] / resistors["r3"]) / (resistors["r6"] / resistors["r5"])
+    designed = (channel.r4 / channel.r3) / (channel.r6 / channel.r5)
+    split = np.sqrt(measured / designed)
+    terms["ri_rf"] = equivalent_delta(base, replace(base, r4=base.r4 * split, r6=base.r6 / split))
+    terms["string"] = vc0_error
+    terms["total"] = sum(terms.values())
+    return terms
 
 
 def input_impedance(channel, code, frequency=GAIN_FREQUENCY):

@@ -463,12 +463,92 @@ def datasheet(folder, with_channel):
     return result
 
 
+# -----------------------------------------------------------------------------
+# Mismatch terms of the step budget
+# -----------------------------------------------------------------------------
+
+def pair_resistors_deck():
+    """R1 to R6 of the pair alone, M1 and M2 off: R3 to R6 first, then R1 and R2."""
+    nodes = ("s1", "s2", "o1", "o2", "dn", "dp", "out", "vocm", "an", "ao", "body", "in")
+    lines = ["vdd   vdd   0  {vdd}", "vgate gate  0  0"]
+    lines += [f"vh{node:<4} {node:<5} 0  0.5" for node in nodes]
+    lines += [
+        "xpair in gate gate s1 s2 o1 o2 dn dp out vocm an ao body vdd 0 vga_triode_pair",
+        ".control",
+        "set num_threads=1",
+        "alter vhdn dc = 0.6",
+        "alter vhdp dc = 0.6",
+        "op",
+        "let ohm = 0.1 / abs(vho1#branch)", 'echo "r3 = $&ohm"',
+        "let ohm = 0.1 / abs(vhout#branch)", 'echo "r4 = $&ohm"',
+        "let ohm = 0.1 / abs(vho2#branch)", 'echo "r5 = $&ohm"',
+        "let ohm = 0.1 / abs(vhvocm#branch)", 'echo "r6 = $&ohm"',
+        "alter vhdn dc = 0.5",
+        "alter vhdp dc = 0.5",
+        "alter vhs1 dc = 0.6",
+        "alter vhs2 dc = 0.6",
+        "op",
+        "let ohm = 0.1 / abs(vhs1#branch)", 'echo "r1 = $&ohm"',
+        "let ohm = 0.1 / abs(vhs2#branch)", 'echo "r2 = $&ohm"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def opamp_offset_deck():
+    """Two op-amps as followers into A1's load, each with its own mismatch."""
+    common, level, load_v, load_ohm, _ = PLACEMENTS["t"]
+    lines = ["vdd   vdd   0  {vdd}", "xbias ib1 ib2 ib3 ib4 vdd 0 vga_bias",
+             f"vin   inp   0  {common}"]
+    for index in (1, 2):
+        lines += [f"xamp{index} inp out{index} out{index} ib{index} vdd 0 vga_opamp",
+                  f"rl{index}   out{index} load 474"]
+    lines += [f"vload load  0  {load_v}",
+              "xlib3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              "xlib4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+              ".control", "set num_threads=1", "op",
+              "let offset = v(out1) - v(inp)", 'echo "vos1 = $&offset"',
+              "let offset = v(out2) - v(inp)", 'echo "vos2 = $&offset"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_budget(folder):
+    """Each term of delta at this corner and sample, and the window of the first step, into delta.json."""
+    channel, fits = build(folder)
+    resistors = dict(zip(("r1", "r2", "r3", "r4", "r5", "r6"),
+                         take(simulate(folder, "pair_resistors", pair_resistors_deck()),
+                              ["r1", "r2", "r3", "r4", "r5", "r6"], "pair_resistors")))
+    vos1, vos2 = take(simulate(folder, "opamp_offset", opamp_offset_deck()), ["vos1", "vos2"], "opamp_offset")
+    vc = [tap - channel.vg2 for tap in channel.vgc]
+    terms = model.delta_terms(channel, vos1, vos2, resistors, vc[0] - vc[10] / 10)
+    low, high = model.delta_window(model.matched(channel))
+    result = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "seed": os.environ.get("SIGNOFF_SEED", ""),
+              "terms_mv": {name: value * 1e3 for name, value in terms.items()},
+              "window_mv": [low * 1e3, high * 1e3], "fits": fits}
+    (folder / "delta.json").write_text(json.dumps(result, indent=1))
+    return result
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="model bench of the embvga channel")
     parser.add_argument("--sweep", action="store_true", help="the model alone, for the code sweep over temperature")
     parser.add_argument("--nf", action="store_true", help="the model's noise figure and the channel's at three codes")
+    parser.add_argument("--delta", action="store_true", help="the mismatch terms of the step budget")
     options = parser.parse_args(arguments)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if options.delta:
+        try:
+            result = mismatch_budget(folder)
+        except (BenchError, model.ModelError, subprocess.TimeoutExpired) as failure:
+            print(f"model: {failure}", file=sys.stderr)
+            return 1
+        for name, value in result["terms_mv"].items():
+            print(f"delta_{name}_mv = {value:.5f}")
+        print(f"window_low_mv = {result['window_mv'][0]:.5f}")
+        print(f"window_high_mv = {result['window_mv'][1]:.5f}")
+        return 0
     if options.sweep or options.nf:
         try:
             result = datasheet(folder, options.nf)

@@ -6,9 +6,11 @@
 
 Usage: model_plots.py sweep RUN_FOLDER PNG
        model_plots.py nf RUN_FOLDER PNG
+       model_plots.py delta RUN_FOLDER...
 """
 
 import json
+import statistics
 import sys
 from pathlib import Path
 
@@ -73,7 +75,34 @@ def noise_figure(folder, png):
               f"{result['noise_nv'][code]:.1f} | {result['nf_db'][code]:.2f} | {channel} |")
 
 
+DELTA_TERMS = ("pair", "opamps", "r1_r2", "ri_rf", "string", "total")
+
+
+def delta(folders):
+    print("| corner | samples | " + " | ".join(f"sigma {term} (mV)" for term in DELTA_TERMS)
+          + " | worst total (mV) | window (mV) | least margin (mV) |")
+    print("|---|---|" + "---|" * (len(DELTA_TERMS) + 3))
+    for folder in folders:
+        paths = sorted(Path(folder).glob("spec/model_delta/*/delta.json"))
+        if len(paths) < 2:
+            raise SystemExit(f"model_plots: fewer than two mismatch samples under {folder}")
+        results = [json.loads(path.read_text()) for path in paths]
+        sigma = [statistics.stdev(result["terms_mv"][term] for result in results) for term in DELTA_TERMS]
+        totals = [result["terms_mv"]["total"] for result in results]
+        worst = max(totals, key=abs)
+        margin = min(min(low - total, total - high)
+                     for (low, high), total in ((result["window_mv"], result["terms_mv"]["total"])
+                                                for result in results))
+        low = min(result["window_mv"][0] for result in results)
+        high = max(result["window_mv"][1] for result in results)
+        print(f"| {results[0]['corner']} | {len(results)} | " + " | ".join(f"{value:.2f}" for value in sigma)
+              + f" | {worst:.2f} | {high:.1f} to {low:.1f} | {margin:.2f} |")
+
+
 def main(arguments):
+    if len(arguments) >= 2 and arguments[0] == "delta":
+        delta(arguments[1:])
+        return
     if len(arguments) != 3 or arguments[0] not in ("sweep", "nf"):
         raise SystemExit(__doc__)
     kind, folder, png = arguments

@@ -235,3 +235,41 @@ def test_simulate_needs_the_signoff_files(bench_folder, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(model_bench.BenchError):
         model_bench.simulate(bench_folder, "deck", "")
+
+
+# -----------------------------------------------------------------------------
+# Step budget
+# -----------------------------------------------------------------------------
+
+def test_a_fall_of_vt_is_read_back_as_its_own_offset():
+    ideal = channel()
+    shifted = model.with_delta(ideal, 1e-3)
+    assert model.equivalent_delta(ideal, shifted) == pytest.approx(1e-3, rel=1e-6)
+    assert model.equivalent_delta(ideal, model.with_delta(ideal, -2e-3)) == pytest.approx(-2e-3, rel=1e-6)
+
+
+def test_window_brackets_the_first_step_limits():
+    ideal = channel()
+    low, high = model.delta_window(ideal)
+    assert high < 0 < low
+    assert model.first_step_db(ideal, low) == pytest.approx(1.6, abs=1e-6)
+    assert model.first_step_db(ideal, high) == pytest.approx(2.4, abs=1e-6)
+
+
+def test_matched_parts_give_no_terms_and_offsets_enter_at_half_weight():
+    ideal = channel()
+    resistors = {"r1": 900.0, "r2": 900.0, "r3": 1000.0, "r4": 6100.0, "r5": 1000.0, "r6": 6000.0}
+    terms = model.delta_terms(ideal, 1e-3, 0.0, resistors, 0.0)
+    assert terms["pair"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["r1_r2"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["ri_rf"] == pytest.approx(0.0, abs=1e-9)
+    assert terms["opamps"] == pytest.approx(-0.5e-3)
+    assert terms["total"] == pytest.approx(-0.5e-3, abs=1e-9)
+
+
+def test_r1_above_r2_reads_as_more_vc():
+    ideal = channel()
+    resistors = {"r1": 901.8, "r2": 898.2, "r3": 1000.0, "r4": 6100.0, "r5": 1000.0, "r6": 6000.0}
+    assert model.delta_terms(ideal, 0.0, 0.0, resistors, 0.0)["r1_r2"] > 0
+    swapped = dict(resistors, r1=898.2, r2=901.8)
+    assert model.delta_terms(ideal, 0.0, 0.0, swapped, 0.0)["r1_r2"] < 0
