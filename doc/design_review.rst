@@ -43,7 +43,14 @@ carries, and the bench or run that covers it.
      - Blocks gain_step
      - Matching table of architecture section 3. R1 and R2 are four 5.73 um
        units each, to be interdigitated, and the string is built of one unit.
-     - gain bench, 30 fixed-seed samples at every corner.
+     - gain bench, 30 fixed-seed samples at every corner: 1.83 to 2.32 dB
+       on the extracted core (.ci/run on a clean clone). `make delta` breaks
+       delta of the first step into its terms with the model, from the
+       blocks alone over 30 samples at each corner: sigma 0.72 to 0.76 mV
+       for the pair, 0.38 to 0.39 mV for the op-amps, 0.20 to 0.33 mV for
+       R1/R2, 0.14 to 0.27 mV for A3's ratios and 0.08 mV for the string,
+       0.94 to 1.03 mV in all against the 1.4 mV budget (datasheet,
+       section 4.2).
    * - DR4
      - Codes set with alterparam and reset could redraw mismatch, so that each
        code is a different chip.
@@ -63,6 +70,9 @@ carries, and the bench or run that covers it.
        20.2 nV/rtHz at tt and 29.9 at ff_hot, 28.3 at ss_hot (.ci/run on a
        clean clone); there the core's devices are flat and renumbered, so
        M1 and M2, R1 and R2, and A1 and A2 print as one share, share_core.
+       The model gives each block's share from the blocks alone, and its
+       total is within 0.4 nV/rtHz of the channel's at every corner (model
+       bench, datasheet section 6.1).
    * - DR6
      - A register without a clamp before the decoder selects no tap for code
        12, and a settle figure taken against the run's own final level reads

@@ -124,11 +124,12 @@ The same run's `signoff run signoff/vga_core.toml` ended SIGNOFF PASS: no DRC
 error in the kit's KLayout deck or in Magic's full rules for vga_core and for
 the op-amp cell alone, an LVS match of both (123 and 45 devices), 8.95 pF of
 extracted wiring capacitance in the core, and the peaking row above. The core
-is 751.1 x 176.0 um (0.132 mm2). Full-scale gain spreads with mobility from
-7.57 dB at ff_hot to 16.10 dB at ss_cold (gain bench, first mismatch
-sample of each corner). The four planted faults
-of the channel and the layout fault of the core were each caught: the bias
-without its start-up pull-up (0.08 nA at ss_cold), the register without its
+is 751.1 x 176.0 um (0.132 mm2, drawn layout). Full-scale gain spreads with mobility from
+7.57 dB at ff_hot to 16.10 dB at ss_cold (same run, gain bench, first
+mismatch sample of each corner, extracted core). The four planted faults
+of the channel and the layout fault of the core were each caught in the same
+run: the bias without its start-up pull-up (0.08 nA at ss_cold, schematic
+bias block), the register without its
 clamp (8144 failures over both netlists), the core's gates swapped (167 to
 175 deg), the core's reference tied to vcm (model error 6.23 to 6.27 dB), and
 the pair's gate tracks shorted in the layout (LVS). Figures at
@@ -179,6 +180,9 @@ characterisation benches of benches/datasheet.toml at every corner (power
 also at the crossings) and print their tables:
 
     make sweep nf zin iip3 psrr power
+
+`make delta` breaks the first gain step's mismatch into its terms with the
+model, from the blocks alone over 30 samples at each corner.
 
 ## 4 Layout of the project
 

@@ -43,6 +43,7 @@ every row's figure as the runs before it did.
 | typical | `make typical` at JOBS=2, every bench at tt without mismatch samples | 9b745ec, Makefile as in 9e169e2 |
 | settle | `signoff sim signoff/embvga.toml settle --corner C` at ss_cold, ss_hot and ff_hot | a1b1f69 |
 | model | `signoff sim signoff/embvga.toml model --corner C` at the four corners | 1ad29bd |
+| delta | `make delta` | b6aef02 |
 | sweep | `make sweep` | 1ad29bd |
 | nf | `make nf` | 1ad29bd |
 | zin, iip3, psrr | `make zin`, `make iip3`, `make psrr` | 3fa03b3 |
@@ -101,8 +102,8 @@ before the edge.
 
 The clk range of 5 to 50 MHz is met at both corners with room to spare. The
 fast Liberty corner is at 1.95 V, below the 1.98 V top of the supply range.
-On transistors (run register, the synthesised netlist with 20 fF on each
-select), the make-before-break overlap lasts 199.2 to 199.6 ns at a 5 MHz
+On schematic transistors (run register, the synthesised netlist with 20 fF
+on each select), the make-before-break overlap lasts 199.2 to 199.6 ns at a 5 MHz
 clk over the four corners, one clk period less the edges, and the selects
 settle 0.6 to 1.4 ns after the clk edge. The self-checking testbench and its
 reset test report 0 failures in 5774 checks on the RTL and 5774 on the gate
@@ -139,6 +140,25 @@ each of the four corners, lies between 1.83 and 2.32 dB against 2.0 ± 0.4 dB
 read 1.89 to 2.00 dB at tt, 1.86 to 1.99 dB at ss_cold, 1.90 to 1.98 dB at
 ss_hot and 1.90 to 2.05 dB at ff_hot (runs typical and settle, settle bench,
 extracted).
+
+The first step is the one that mismatch moves most, and the model breaks its
+error into terms, each as an offset delta on Vc (run delta, model, from the
+blocks alone with 30 fixed-seed mismatch samples at each corner, schematic
+blocks). The pair's term takes every difference of M1 from M2, the op-amps'
+term half the offset difference of two op-amps in A1's placement, and the
+resistor terms the measured ratios of R1 to R2 and of A3's two sides. The
+window is the range of delta that keeps the first step within
+2.0 ± 0.4 dB, the narrowest over the samples, and the margin is the least
+distance of any sample's total from it. The samples are the blocks' own
+draws, so they show the spread of each term and not the chips of the gain
+bench.
+
+| corner | samples | sigma pair (mV) | sigma opamps (mV) | sigma r1_r2 (mV) | sigma ri_rf (mV) | sigma string (mV) | sigma total (mV) | worst total (mV) | window (mV) | least margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 30 | 0.74 | 0.38 | 0.27 | 0.20 | 0.08 | 0.98 | -2.29 | -4.2 to 6.4 | 2.25 |
+| ss_cold | 30 | 0.72 | 0.38 | 0.20 | 0.14 | 0.08 | 0.94 | -2.17 | -4.3 to 6.3 | 2.56 |
+| ss_hot | 30 | 0.76 | 0.39 | 0.29 | 0.23 | 0.08 | 1.02 | -2.40 | -4.4 to 6.2 | 2.42 |
+| ff_hot | 30 | 0.76 | 0.39 | 0.33 | 0.27 | 0.08 | 1.03 | -2.43 | -3.6 to 6.9 | 1.50 |
 
 ### 4.3 Full scale over temperature
 
@@ -201,8 +221,9 @@ From 50 ohm the gain reads 1.0 dB (code 0) to 1.2 dB (code 10) below the gain at
 ### 6.1 Input noise
 
 The input-referred noise at 1 MHz and code 10, with a noiseless 50 ohm
-source, is given below with the model's figure and the model's share of
-each block (runs corners, typical and model).
+source, is given below: the channel's figure (extracted, runs corners and typical)
+beside the model's figure and the model's share of each block (model, run
+model).
 
 | corner | channel (nV/rtHz) | limit (nV/rtHz) | model (nV/rtHz) | M1, M2 | R1, R2 | A1, A2 | A3, Ri, Rf | A4, R7, R8 | references |
 |---|---|---|---|---|---|---|---|---|---|
@@ -346,7 +367,7 @@ written by Magic's generators: M1 and M2 as four fingers each in a two-row
 common centroid with end dummies, in an isolated p-well with its body ring,
 R1 and R2 as eight interdigitated units with dummies, and A1 and A2 as two
 placements of one op-amp cell with ABBA input pairs, dummies and guard
-rings. It measures 751.1 x 176.0 um (0.132 mm2), has no DRC error in the
+rings. It measures 751.1 x 176.0 um (0.132 mm2, extracted layout), has no DRC error in the
 kit's KLayout deck or in Magic's rules, and matches its schematic in LVS
 (run CI, signoff/vga_core.toml). A3, A4, the tap string, the bias and the
 register are not drawn, and the channel simulates them as schematic with
@@ -369,7 +390,7 @@ the blocks and the channel at the same corner and prints the worst gain
 difference over the 11 codes, which the model_gain row bounds at 0.3 dB
 (run model).
 
-The parameters that the block simulations gave and the model's agreement with the channel at each corner are listed below. K' is that of one device, A1's figures are in its transimpedance placement and A3's in its difference-amplifier placement.
+The parameters that the block simulations gave (schematic blocks alone, run model) and the model's agreement with the channel (model against extracted) at each corner are listed below. K' is that of one device, A1's figures are in its transimpedance placement and A3's in its difference-amplifier placement.
 
 | corner | K' (mA/V2) | Vt (V) | theta (1/V) | eta | A1 gain (dB), GBW (MHz) | A3 gain (dB), GBW (MHz) | en (nV/rtHz) | worst gain error (dB) | at code |
 |---|---|---|---|---|---|---|---|---|---|

@@ -582,3 +582,22 @@ specification sets at typical alone (6.62 mW there).
 at every code, so PSRR at 1 MHz is 38 to 48 dB at code 10 and 16 to 22 dB at
 code 0. The supply path leads by about 90 deg at 1 MHz, so it couples more
 at higher frequencies.
+
+**Step budget by term.** `make delta` reads each mismatch term of the first
+step from the blocks alone, sample by sample, and the model turns each into
+an offset on Vc. The first cut showed two faults of its own. A3's ratio term
+read 1.86 mV without mismatch, because R6 was compared with R4 without the
+100 ohm of vocm that R4's own 100 ohm balances, so each ratio is now taken
+against its designed value. The window of the first step was found on the
+sample's own channel, which already held the pair's offset, so the margin
+counted it twice and read -0.21 mV at ff_hot. The window and every term are
+now taken against the channel with M1 made equal to M2, and the least margin
+reads 1.50 mV (ff_hot) to 2.56 mV (ss_cold), with sigma(delta) 0.94 to
+1.03 mV against the 1.4 mV budget.
+
+**Bench traps met while writing the model bench.** ngspice names a noise
+plot by a count shared with the plots before it, so `setplot noise1` failed
+after eleven ac runs. Each .noise now runs first in its own deck. An output
+level read in an ac plot is the small-signal value, so the op-amp's swing
+levels read near 0.2 V for every setting until they were read from an op
+run.
