@@ -42,17 +42,21 @@ PLACEMENTS = {
 }
 SWING_LEVELS = (0.15, 0.30, 0.45, 0.60, 0.80, 1.00, 1.15, 1.30, 1.45)
 
-# control lines that step the selects from code 0 to 10 in one loaded circuit
-CODE_LOOP = [
-    "let high = @vdd[dc]",
-    "let code = 0",
-    "dowhile code < 11",
-    "  if code > 0",
-    "    alter vsel{$&code} dc = $&high",
-    "    let previous = code - 1",
-    "    alter vsel{$&previous} dc = 0",
-    "  end",
-]
+
+
+def code_loop(body):
+    """Control lines that run body at every code, the selects stepped in one loaded circuit."""
+    return [
+        "let high = @vdd[dc]",
+        "let code = 0",
+        "dowhile code < 11",
+        "  if code > 0",
+        "    alter vsel{$&code} dc = $&high",
+        "    let previous = code - 1",
+        "    alter vsel{$&previous} dc = 0",
+        "  end",
+    ] + [f"  {line}" for line in body] + ["  destroy", "  let code = code + 1", "end"]
+
 
 PAIR_SWEEP = (1.235, 1.515, 0.005)   # gate voltage over the string, both devices, V
 PAIR_STEP = 0.0025                   # drain and source each way, so vds is 10 mV across
@@ -181,15 +185,13 @@ def taps_deck():
         "xtaps vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vgc vg2 vdd 0 vga_tap_string",
         ".control",
         "set num_threads=1",
-    ] + CODE_LOOP + [
-        "  op",
-        "  let tap = v(vgc)",
-        "  let low = v(vg2)",
-        '  echo "vgc_$&code = $&tap"',
-        '  echo "vg2_$&code = $&low"',
-        "  destroy",
-        "  let code = code + 1",
-        "end",
+    ] + code_loop([
+        "op",
+        "let tap = v(vgc)",
+        "let low = v(vg2)",
+        'echo "vgc_$&code = $&tap"',
+        'echo "vg2_$&code = $&low"',
+    ]) + [
         ".endc",
         ".end",
     ]
@@ -288,18 +290,11 @@ def channel_lines(source, resistor, fixture):
     ]
 
 def channel_deck():
-    lines = channel_lines("dc 0.50 ac 1", "50 noisy=0", "code0") + [
-        "set sqrnoise",
-    ] + CODE_LOOP + [
-        "  ac lin 1 100k 100k",
-        "  let gain = db(v(out)/v(in))",
-        '  echo "gain_$&code = $&gain"',
-        "  destroy",
-        "  let code = code + 1",
-        "end",
-        ".endc",
-        ".end",
-    ]
+    lines = channel_lines("dc 0.50 ac 1", "50", "code0") + code_loop([
+        "ac lin 1 100k 100k",
+        "let gain = db(v(out)/v(in))",
+        'echo "gain_$&code = $&gain"',
+    ]) + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
