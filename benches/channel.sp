@@ -6,6 +6,7 @@ embvga channel bench
 * read over four cycles once the change has settled.
 
 .include "spice/vga_channel.spice"
+.include "benches/fixture/wiring.sp"
 .include "spice/embvga.spice"
 .include "build/gain_reg/gain_reg.spice"
 
@@ -29,6 +30,7 @@ vc3   c3s   0     pwl(0 0 350n 0 351n {vdd} 6350n {vdd} 6351n 0)
 rc3   c3s   code3 100
 
 xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga
+xwire in out vcm xdut.xchan.vgc xdut.xchan.vg2 xdut.xchan.ao xdut.xchan.an xdut.xchan.dn xdut.xchan.dp 0 vga_channel_wiring
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ embvga gain bench
 * never by reset, so a mismatch sample stays one chip for all eleven codes.
 
 .include "spice/vga_channel.spice"
+.include "benches/fixture/wiring.sp"
 
 * supplies and references
 vdd   vdd   0     {vdd}
@@ -19,6 +20,7 @@ rsrc  src   in    50
 .include "benches/fixture/code0.sp"
 
 xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel
+xwire in out vcm xdut.vgc xdut.vg2 xdut.ao xdut.an xdut.dn xdut.dp 0 vga_channel_wiring
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ embvga intercept bench
 * pin in, set from a small-signal run, at two levels 6 dB apart.
 
 .include "spice/vga_channel.spice"
+.include "benches/fixture/wiring.sp"
 
 vdd   vdd   0     {vdd}
 .include "benches/fixture/references.sp"
@@ -18,6 +19,7 @@ vtone src   src1  dc 0 sin(0 0.05 1.1meg)
 rsrc  src   in    50
 
 xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel
+xwire in out vcm xdut.vgc xdut.vg2 xdut.ao xdut.an xdut.dn xdut.dp 0 vga_channel_wiring
 
 .control
 set num_threads=1

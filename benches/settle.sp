@@ -14,6 +14,7 @@ embvga settle bench
 .include "spice/vga_channel.spice"
 .include "spice/embvga.spice"
 .include "build/gain_reg/gain_reg.spice"
+.include "benches/fixture/wiring.sp"
 
 vdd   vdd   0     {vdd}
 .include "benches/fixture/references.sp"
@@ -78,6 +79,7 @@ vsrc  src   0     pwl(0.0n 0.5500 1700.0n 0.5500 1705.0n 0.4500 2500.0n 0.4500 2
 rsrc  src   in    50
 
 xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga
+xwire in out vcm xdut.xchan.vgc xdut.xchan.vg2 xdut.xchan.ao xdut.xchan.an xdut.xchan.dn xdut.xchan.dp 0 vga_channel_wiring
 
 .control
 set num_threads=1

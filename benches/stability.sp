@@ -14,6 +14,7 @@ embvga stability bench
 * loop-gain phase at the unity crossing.
 
 .include "spice/vga_channel.spice"
+.include "benches/fixture/wiring.sp"
 
 vdd   vdd   0     {vdd}
 .include "benches/fixture/references.sp"
@@ -35,17 +36,10 @@ rsrc_inner src in_inner 50
 * A3 and A4 loops around vga_core
 .subckt vga_channel_outer in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd vss out_drive ao_drive ao
 xcore in vgc vg2 ao an dn dp out vocm vcm ib1 ib2 vdd vss vga_core
-xa3 dp dn out_drive ib3 vdd vss vga_opamp_wired
-xa4 vcm an ao_drive ib4 vdd vss vga_opamp_wired
+xa3 dp dn out_drive ib3 vdd vss vga_opamp
+xa4 vcm an ao_drive ib4 vdd vss vga_opamp
 xtaps vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vgc vg2 vdd vss vga_tap_string
 xbias ib1 ib2 ib3 ib4 vdd vss vga_bias
-cw1 in vss 40f
-cw2 vgc vss 20f
-cw3 vg2 vss 20f
-cw4 ao vss 30f
-cw5 an vss 20f
-cw6 dn vss 20f
-cw7 dp vss 20f
 .ends vga_channel_outer
 
 * A1 and A2 loops in a probe copy of vga_core
@@ -58,22 +52,17 @@ xc8 an ao sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 .subckt vga_channel_inner in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd vss o1_drive o1 o2_drive o2
 xcore in vgc vg2 ao an dn dp out vocm vcm ib1 ib2 vdd vss o1_drive o1 o2_drive o2 vga_core_probe
-xa3 dp dn out ib3 vdd vss vga_opamp_wired
-xa4 vcm an ao ib4 vdd vss vga_opamp_wired
+xa3 dp dn out ib3 vdd vss vga_opamp
+xa4 vcm an ao ib4 vdd vss vga_opamp
 xtaps vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vgc vg2 vdd vss vga_tap_string
 xbias ib1 ib2 ib3 ib4 vdd vss vga_bias
-cw1 in vss 40f
-cw2 vgc vss 20f
-cw3 vg2 vss 20f
-cw4 ao vss 30f
-cw5 an vss 20f
-cw6 dn vss 20f
-cw7 dp vss 20f
 .ends vga_channel_inner
 
 * channels and loop probes
 xouter in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 px3 px4 ao vga_channel_outer
+xwire_outer in out vcm xouter.vgc xouter.vg2 ao xouter.an xouter.dn xouter.dp 0 vga_channel_wiring
 xinner in_inner out_inner vcm_inner vocm_inner vg_lo_inner vg_hi_inner sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 px1 o1_inner px2 o2_inner vga_channel_inner
+xwire_inner in_inner out_inner vcm_inner xinner.vgc xinner.vg2 xinner.ao xinner.an xinner.dn xinner.dp 0 vga_channel_wiring
 vi1   px1 o1_inner  dc 0 ac 0
 ii1   0   px1  dc 0 ac 0
 vi2   px2 o2_inner  dc 0 ac 0

@@ -6,6 +6,7 @@ embvga startup bench
 * reset until the ramp ends, and the clock starts after it.
 
 .include "spice/vga_channel.spice"
+.include "benches/fixture/wiring.sp"
 .include "spice/embvga.spice"
 .include "build/gain_reg/gain_reg.spice"
 
@@ -26,6 +27,7 @@ vc2    code2  0  0
 vc3    code3  0  0
 
 xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga
+xwire in out vcm xdut.xchan.vgc xdut.xchan.vg2 xdut.xchan.ao xdut.xchan.an xdut.xchan.dn xdut.xchan.dp 0 vga_channel_wiring
 
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ embvga input impedance bench
 * leaves the source, so cw1 and the core both count in Zin.
 
 .include "spice/vga_channel.spice"
+.include "benches/fixture/wiring.sp"
 
 vdd   vdd   0     {vdd}
 .include "benches/fixture/references.sp"
@@ -17,6 +18,7 @@ rsrc  src   in    50
 .include "benches/fixture/code0.sp"
 
 xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel
+xwire in out vcm xdut.vgc xdut.vg2 xdut.ao xdut.an xdut.dn xdut.dp 0 vga_channel_wiring
 
 .control
 set num_threads=1

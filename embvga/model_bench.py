@@ -284,7 +284,9 @@ def channel_lines(source, resistor, fixture):
         f"vsrc  src   0     {source}",
         f"rsrc  src   in    {resistor}",
         f'.include "{ROOT}/benches/fixture/{fixture}.sp"',
+        f'.include "{ROOT}/benches/fixture/wiring.sp"',
         "xdut  in out vcm vocm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_channel",
+        "xwire in out vcm xdut.vgc xdut.vg2 xdut.ao xdut.an xdut.dn xdut.dp 0 vga_channel_wiring",
         ".control",
         "set num_threads=1",
     ]

@@ -26,6 +26,7 @@ SWAP_WAIT = 3            # sign swap to the second static read
 CHANGE_GAP = 6           # last load of one change to the first of the next
 STOP_MARGIN = 20e-9
 TIME_TOLERANCE = 1e-12
+WIRED = ("vgc", "vg2", "ao", "an", "dn", "dp")   # channel nets under the wiring estimates
 
 STATIC_CODES = tuple(range(10, -1, -1))
 
@@ -166,6 +167,7 @@ def deck():
     for name in ("vga_channel", "embvga"):
         write(f'.include "spice/{name}.spice"')
     write('.include "build/gain_reg/gain_reg.spice"')
+    write('.include "benches/fixture/wiring.sp"')
     write("")
     write("vdd   vdd   0     {vdd}")
     write('.include "benches/fixture/references.sp"')
@@ -188,6 +190,7 @@ def deck():
     write("rsrc  src   in    50")
     write("")
     write("xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga")
+    write("xwire in out vcm " + " ".join(f"xdut.xchan.{net}" for net in WIRED) + " 0 vga_channel_wiring")
     write("")
     write(".control")
     write("set num_threads=1")

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "vga_core.spice"
 CHANNEL = ROOT / "spice" / "vga_channel.spice"
 REFERENCES = ROOT / "benches" / "fixture" / "references.sp"
+WIRING = ROOT / "benches" / "fixture" / "wiring.sp"
 
 OUTPUT_PIN = 3           # token index of out in an op-amp instance line
 INPUT = ("vsrc  src   0     dc 0.50", "rsrc  src   in    50")
@@ -114,6 +115,7 @@ def deck():
     write("* loop-gain phase at the unity crossing.")
     write("")
     write('.include "spice/vga_channel.spice"')
+    write('.include "benches/fixture/wiring.sp"')
     write("")
     write("vdd   vdd   0     {vdd}")
     write('.include "benches/fixture/references.sp"')
@@ -144,6 +146,11 @@ def deck():
     for name, top, ports, loops in copies:
         cell = f"vga_channel_{name}"
         write(f"x{name} {' '.join(top(node) for node in ports)} {cell}")
+
+        # estimates on the copy's nets between blocks, reached by their hierarchical names
+        wiring_ports, _ = subckt(WIRING, "vga_channel_wiring")
+        nodes = [top(node) if node in ports or node == "vss" else f"x{name}.{node}" for node in wiring_ports]
+        write(f"xwire_{name} {' '.join(nodes)} vga_channel_wiring")
     for name, top, ports, loops in sorted(copies, key=lambda copy: copy[3][0][0]):
         for number, node in loops:
             write(f"vi{number}   px{number} {node}  dc 0 ac 0")
