@@ -7,9 +7,9 @@ PYTHON   ?= python3
 BUILD    := build
 
 .DELETE_ON_ERROR:
-.PHONY: all logic logic_gates rtl layout picture test check typical clean
+.PHONY: all logic logic_gates rtl layout netlists picture test check typical clean
 
-all: logic rtl layout
+all: logic rtl layout netlists
 
 # ---------------------------------------------------------------------------
 # Gain register
@@ -67,24 +67,55 @@ $(GAIN_REG_DIR)/gain_reg.spice: $(GAIN_REG_DIR)/gain_reg.v scripts/verilog_to_sp
 	  --top gain_reg --ports "$(GAIN_REG_PORTS)"
 
 # ---------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ---------------------------------------------------------------------------
+# Magic's generators write the kit's devices at build time, and the klayout.db
+# scripts place and route them. vga_core.py also writes the op-amp cell alone.
 
-CORE_GDS    := $(BUILD)/gds/vga_core.gds
-CORE_SCRIPT := layout/vga_core.py layout/vga_opamp.py layout/vga_triode_pair.py layout/kit.py
+CORE_GDS     := $(BUILD)/gds/vga_core.gds
+OPAMP_GDS    := $(BUILD)/gds/vga_opamp.gds
+STRING_GDS   := $(BUILD)/gds/vga_tap_string.gds
+BIAS_GDS     := $(BUILD)/gds/vga_bias.gds
+CHANNEL_GDS  := $(BUILD)/gds/vga_channel.gds
+CORE_SCRIPT  := layout/vga_core.py layout/vga_opamp.py layout/vga_triode_pair.py layout/kit.py
+BLOCK_GDS    := $(CORE_GDS) $(STRING_GDS) $(BIAS_GDS)
 
-# the kit's devices are written by Magic at build time, then placed and
-# routed; the same run writes the op-amp cell alone to build/gds/vga_opamp.gds
-layout: $(CORE_GDS)
+layout: $(BLOCK_GDS) $(CHANNEL_GDS)
 
-$(CORE_GDS): $(CORE_SCRIPT)
+$(CORE_GDS) $(OPAMP_GDS) &: $(CORE_SCRIPT)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_core.py
 
-# picture of the drawn core for the README and datasheet
-picture: doc/vga_core_layout.png
+$(STRING_GDS): layout/vga_tap_string.py layout/kit.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_tap_string.py
 
-doc/vga_core_layout.png: $(CORE_GDS) layout/picture.py
-	klayout -zz -r layout/picture.py -rd gds=$(CORE_GDS) -rd png=$@ \
+$(BIAS_GDS): layout/vga_bias.py layout/kit.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_bias.py
+
+$(CHANNEL_GDS): layout/vga_channel.py layout/vga_tap_string.py layout/vga_bias.py $(CORE_SCRIPT)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_channel.py
+
+# Netlists of the drawn blocks that the channel benches simulate: Magic's
+# extraction through signoff, with each device's parallel fingers merged into
+# one, which gives the same mismatch at a third of the transient time.
+MERGED_DIR   := $(BUILD)/merged
+DRAWN        := vga_core vga_opamp vga_tap_string vga_bias
+SCHEMATICS   := $(wildcard spice/vga_*.spice)
+EXTRACT_vga_core       := signoff/vga_core.toml
+EXTRACT_vga_opamp      := signoff/vga_core.toml
+EXTRACT_vga_tap_string := signoff/vga_tap_string.toml
+EXTRACT_vga_bias       := signoff/vga_bias.toml
+
+netlists: $(DRAWN:%=$(MERGED_DIR)/%.spice)
+
+$(MERGED_DIR)/%.spice: $(BUILD)/gds/%.gds scripts/merge_fingers.py $(SCHEMATICS)
+	signoff extract $(EXTRACT_$*) $*
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $@ $(SCHEMATICS)
+
+# pictures of the drawn core and channel for the README and datasheet
+picture: doc/vga_core_layout.png doc/vga_channel_layout.png
+
+doc/vga_%_layout.png: $(BUILD)/gds/vga_%.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # ---------------------------------------------------------------------------
@@ -92,7 +123,7 @@ doc/vga_core_layout.png: $(CORE_GDS) layout/picture.py
 # ---------------------------------------------------------------------------
 
 CONFIG      := signoff/embvga.toml
-CORE_CONFIG := signoff/vga_core.toml
+CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS        ?= 4
 TYPICAL_DIR := $(BUILD)/typical
 
@@ -100,21 +131,20 @@ TYPICAL_DIR := $(BUILD)/typical
 TYPICAL_BENCHES := settle model flow channel startup gain thd stability noise \
                    ac offset bias logic
 
-# measurement tests, then every check of both sign-off configurations
-# Both configurations run even when the first fails, so that CI prints both
-# verdicts.
-test: rtl layout
+# measurement tests, then every check of every sign-off configuration
+# Each configuration runs even when one before it fails, so that CI prints
+# every verdict.
+test: rtl layout netlists
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	signoff run $(CORE_CONFIG) || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	exit $$status
 
 check: test
 
 # each bench of the channel once at the typical corner, without mismatch
 # samples, JOBS at a time
-typical: rtl layout
+typical: rtl netlists
 	@$(PYTHON) scripts/typical.py $(CONFIG) --jobs $(JOBS) --out $(TYPICAL_DIR) \
 	  $(TYPICAL_BENCHES)
 
@@ -155,7 +185,7 @@ CROSSINGS_RUN := benches/crossings.toml:gain benches/crossings.toml:noise \
 CROSSINGS_SAMPLED := gain
 
 # each bench once at each crossing, three at a time, not part of CI
-crossings: rtl layout
+crossings: rtl netlists
 	@mkdir -p $(CROSSINGS_DIR)
 	@for run in $(CROSSINGS_RUN); do for corner in $(CROSSINGS); do \
 	  bench=$${run##*:}; samples=; \
@@ -203,21 +233,21 @@ endef
 datasheet_folders = $(foreach run,$(2),$(DATASHEET_DIR)/$(1)-$(lastword $(subst :, ,$(run))))
 
 # input impedance and gain from the pin and from 50 ohm, codes 0 to 10
-zin: rtl layout
+zin: rtl netlists
 	$(call datasheet_runs,zin,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
 	@$(DATASHEET_TABLE) zin $(call datasheet_folders,zin,$(DATASHEET_CORNERS)) \
 	  --figures "$(DATASHEET_ZIN)" --codes 0-10 \
 	  > $(DATASHEET_DIR)/zin.md; status=$$?; cat $(DATASHEET_DIR)/zin.md; exit $$status
 
 # two-tone intercept at codes 10 and 0, two tone levels each
-iip3: rtl layout
+iip3: rtl netlists
 	$(call datasheet_runs,iip3,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
 	@$(DATASHEET_TABLE) iip3 $(call datasheet_folders,iip3,$(DATASHEET_CORNERS)) \
 	  --figures "$(DATASHEET_IIP3)" \
 	  > $(DATASHEET_DIR)/iip3.md; status=$$?; cat $(DATASHEET_DIR)/iip3.md; exit $$status
 
 # supply rejection at 1 MHz, codes 10 and 0
-psrr: rtl layout
+psrr: rtl netlists
 	$(call datasheet_runs,psrr,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
 	@$(DATASHEET_TABLE) psrr $(call datasheet_folders,psrr,$(DATASHEET_CORNERS)) \
 	  --figures "$(DATASHEET_PSRR)" \
@@ -226,7 +256,7 @@ psrr: rtl layout
 # channel power at every corner and crossing
 # The channel bench's rows are judged at every corner named, so a run that
 # misses one still counts here when every row was measured.
-power: rtl layout
+power: rtl netlists
 	$(call datasheet_runs,channel,$(DATASHEET_POWER))
 	@$(DATASHEET_TABLE) channel $(call datasheet_folders,channel,$(DATASHEET_POWER)) \
 	  --figures power_mw --rows channel_gain,channel_span,power \
@@ -243,13 +273,13 @@ SWEEP_TEMPS  := -40,-15,10,35,60,85
 
 # gain at every code from -40 to 85 C, block simulations at each temperature;
 # the plots need matplotlib in PYTHON
-sweep: rtl layout
+sweep: rtl netlists
 	rm -rf $(BUILD)/sweep
 	signoff sim $(MODEL_CONFIG) model_sweep --corner tt --at temp=$(SWEEP_TEMPS) -j 2 --out $(BUILD)/sweep
 	$(PYTHON) scripts/model_plots.py sweep $(BUILD)/sweep doc/gain_vs_code.png
 
 # noise figure from 50 ohm against gain, with the channel's at codes 0, 5, 10
-nf: rtl layout
+nf: rtl netlists
 	rm -rf $(BUILD)/nf
 	signoff sim $(MODEL_CONFIG) model_nf --corner tt -j 1 --out $(BUILD)/nf
 	$(PYTHON) scripts/model_plots.py nf $(BUILD)/nf doc/nf_vs_gain.png
@@ -257,7 +287,7 @@ nf: rtl layout
 # the mismatch terms of the first step, 30 fixed-seed samples at each corner
 DELTA_CORNERS := tt ss_cold ss_hot ff_hot
 
-delta: rtl layout
+delta: rtl netlists
 	rm -rf $(addprefix $(BUILD)/delta/,$(DELTA_CORNERS))
 	for corner in $(DELTA_CORNERS); do \
 	  signoff sim $(MODEL_CONFIG) model_delta --corner $$corner --samples 30 -j 4 \

@@ -42,8 +42,4 @@ xmo2  ib2  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=2  ad=2.32 as=2.3
 xmo3  ib3  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmo4  ib4  pg   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8   l=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wiring
-cw1   pg   vss  20f
-cw2   ng   vss  10f
-
 .ends vga_bias
