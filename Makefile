@@ -294,3 +294,26 @@ delta: rtl netlists
 	    --out $(BUILD)/delta/$$corner > $(BUILD)/delta/$$corner.log 2>&1 || exit 1; \
 	done
 	$(PYTHON) scripts/model_plots.py delta $(addprefix $(BUILD)/delta/,$(DELTA_CORNERS))
+
+# ---------------------------------------------------------------------------
+# Merged netlists against Magic's own
+# ---------------------------------------------------------------------------
+
+.PHONY: compare
+
+COMPARE_DIR := $(BUILD)/compare
+
+# every bench at tt, and the 30 gain samples at ff_hot, once on Magic's own
+# extraction of the drawn blocks and once on the merged netlists; not part of CI
+compare: rtl netlists
+	@mkdir -p $(COMPARE_DIR)
+	grep -v '^extracted' $(CONFIG) > $(COMPARE_DIR)/magic.toml
+	cp $(CONFIG) $(COMPARE_DIR)/merged.toml
+	for netlist in magic merged; do \
+	  $(PYTHON) scripts/typical.py $(COMPARE_DIR)/$$netlist.toml --jobs $(JOBS) \
+	    --out $(COMPARE_DIR)/$$netlist $(TYPICAL_BENCHES) || exit 1; \
+	  rm -rf $(COMPARE_DIR)/$$netlist-gain; \
+	  signoff sim $(COMPARE_DIR)/$$netlist.toml gain --corner ff_hot --samples 30 -j $(JOBS) \
+	    --out $(COMPARE_DIR)/$$netlist-gain > $(COMPARE_DIR)/$$netlist-gain.log 2>&1 || exit 1; \
+	  tail -n 5 $(COMPARE_DIR)/$$netlist-gain.log; \
+	done

@@ -248,8 +248,4 @@ XIP10 selb10 sel10  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15  ad=0.244  
 XNG2  vg_lo  vdd    vg2  vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ copy of tap switch
 XPG2  vg_lo  vss    vg2  vdd  sky130_fd_pr__pfet_01v8  w=10   l=0.15  ad=2.9    as=2.9    pd=20.58 ps=20.58  $ copy of tap switch
 
-* estimated wiring to M1 and M2 gates
-Cwire_vgc  vgc  vss  20f
-Cwire_vg2  vg2  vss  20f
-
 .ends vga_tap_string
