@@ -304,10 +304,13 @@ delta: rtl netlists
 COMPARE_DIR := $(BUILD)/compare
 
 # every bench at tt, and the 30 gain samples at ff_hot, once on Magic's own
-# extraction of the drawn blocks and once on the merged netlists; not part of CI
+# extraction of the drawn blocks (build/extracted, each finger its own device)
+# and once on the merged netlists; not part of CI
 compare: rtl netlists
 	@mkdir -p $(COMPARE_DIR)
-	grep -v '^extracted' $(CONFIG) > $(COMPARE_DIR)/magic.toml
+	sed 's|^extracted = "$(MERGED_DIR)/|extracted = "$(BUILD)/extracted/|' $(CONFIG) > $(COMPARE_DIR)/magic.toml
+	grep -q '^extracted = "$(BUILD)/extracted/' $(COMPARE_DIR)/magic.toml
+	! grep -q '$(MERGED_DIR)' $(COMPARE_DIR)/magic.toml
 	cp $(CONFIG) $(COMPARE_DIR)/merged.toml
 	for netlist in magic merged; do \
 	  $(PYTHON) scripts/typical.py $(COMPARE_DIR)/$$netlist.toml --jobs $(JOBS) \

@@ -24,6 +24,9 @@ xwire in out vcm xdut.vgc xdut.vg2 xdut.ao xdut.an xdut.dn xdut.dp 0 vga_channel
 
 .control
 set num_threads=1
+* Every operating point fails Newton from zero and goes on to gmin stepping,
+* so noopiter starts there. Both options left every figure unchanged.
+option klu noopiter
 let high = @vdd[dc]
 let gains = vector(12)
 let code = 0

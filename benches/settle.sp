@@ -83,9 +83,11 @@ xwire in out vcm xdut.xchan.vgc xdut.xchan.vg2 xdut.xchan.ao xdut.xchan.an xdut.
 
 .control
 set num_threads=1
-* The kit's flip-flops missed clock edges under trap with the default
-* truncation tolerance, so gear with trtol=1 is used.
-option method=gear trtol=1
+* The kit's flip-flops missed clock edges under trap, so gear is used. Gear
+* with the default truncation tolerance read every figure the same to seven
+* digits as with trtol=1 at each corner, in two thirds of the iterations, and
+* KLU cut the transient time by about a quarter with the same figures.
+option method=gear klu
 * A 2 ns step limit gave every level the same to seven digits as 1 ns at tt
 * and ff_hot, and 4 ns the same as 2 ns at tt, ss_cold and ff_hot, with the
 * extracted core.

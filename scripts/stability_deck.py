@@ -164,6 +164,9 @@ def deck():
 CONTROL = """\
 .control
 set num_threads=1
+* KLU and noopiter left all 220 printed figures unchanged at tt in two thirds
+* of the time.
+option klu noopiter
 save v(px1) v(px2) v(px3) v(px4) vi1#branch vi2#branch vi3#branch vi4#branch
 let high = @vdd[dc]
 let code = 0
