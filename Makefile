@@ -132,12 +132,29 @@ TYPICAL_BENCHES := settle model flow channel startup gain thd stability noise \
                    ac offset bias logic
 
 # measurement tests, then every check of every sign-off configuration
-# Each configuration runs even when one before it fails, so that CI prints
-# every verdict.
+# The drawn blocks' configurations run beside the channel's, two cores each,
+# while its long benches hold the rest, and their logs are printed after it.
+# Every configuration runs whole even when another fails, so that CI prints
+# every verdict, and one that fails or leaves no exit status fails the test.
+SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+TEST_DIR     := $(BUILD)/test
+
 test: rtl layout netlists
 	$(PYTHON) -m pytest -q tests
-	status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@rm -rf $(TEST_DIR); mkdir -p $(TEST_DIR)
+	@status=0; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config -j 2 > $(TEST_DIR)/$$name.log 2>&1; echo $$? > $(TEST_DIR)/$$name.rc ) & \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(TEST_DIR)/$$name.log; \
+	  if [ "$$(cat $(TEST_DIR)/$$name.rc 2>/dev/null)" != 0 ]; then \
+	    echo "test: signoff run $$config failed or left no exit status" >&2; status=1; fi; \
+	done; \
 	exit $$status
 
 check: test
@@ -306,17 +323,21 @@ COMPARE_DIR := $(BUILD)/compare
 # every bench at tt, and the 30 gain samples at ff_hot, once on Magic's own
 # extraction of the drawn blocks (build/extracted, each finger its own device)
 # and once on the merged netlists; not part of CI
+# The startup bench probes the bias's xmn1 by its schematic name, which the
+# merged netlist keeps and Magic's own does not, so it fails on magic.toml.
 compare: rtl netlists
 	@mkdir -p $(COMPARE_DIR)
 	sed 's|^extracted = "$(MERGED_DIR)/|extracted = "$(BUILD)/extracted/|' $(CONFIG) > $(COMPARE_DIR)/magic.toml
 	grep -q '^extracted = "$(BUILD)/extracted/' $(COMPARE_DIR)/magic.toml
 	! grep -q '$(MERGED_DIR)' $(COMPARE_DIR)/magic.toml
 	cp $(CONFIG) $(COMPARE_DIR)/merged.toml
+	status=0; \
 	for netlist in magic merged; do \
 	  $(PYTHON) scripts/typical.py $(COMPARE_DIR)/$$netlist.toml --jobs $(JOBS) \
-	    --out $(COMPARE_DIR)/$$netlist $(TYPICAL_BENCHES) || exit 1; \
+	    --out $(COMPARE_DIR)/$$netlist $(TYPICAL_BENCHES) || status=1; \
 	  rm -rf $(COMPARE_DIR)/$$netlist-gain; \
 	  signoff sim $(COMPARE_DIR)/$$netlist.toml gain --corner ff_hot --samples 30 -j $(JOBS) \
-	    --out $(COMPARE_DIR)/$$netlist-gain > $(COMPARE_DIR)/$$netlist-gain.log 2>&1 || exit 1; \
+	    --out $(COMPARE_DIR)/$$netlist-gain > $(COMPARE_DIR)/$$netlist-gain.log 2>&1 || status=1; \
 	  tail -n 5 $(COMPARE_DIR)/$$netlist-gain.log; \
-	done
+	done; \
+	exit $$status

@@ -25,30 +25,45 @@ their source. All four amplifiers are one two-stage Miller op-amp with a
 pfet_01v8_lvt input pair, biased from a constant-gm reference with start-up.
 
 ```
-   vg_hi 1.50 V                           clk strobe code[3:0] rst_n
-     |                                            |
- [tap string + TGs] <-------- sel[10:0] ------ [gain_reg]
-     | vgc = VG+Vc
-   +=|===== vga_core, drawn: 751 x 176 um =====+
-   # +-- M1 --(s1)--[A1, R]--o1--+             #
- in -+                           +-- Ri, Rf ---#--[A3]--- out (2 pF || 10 k to vss)
-(50R)+-- M2 --(s2)--[A2, R]--o2--+             #    |
-   # |   | VG = vg_lo 1.25 V                   #   vocm 0.80 V
-   +=|=========================================+
-     +--[A4] (R7, R8 and C8 drawn in the core)-- vcm - v --> + inputs of A1, A2
- [bias: constant-gm + start-up] --> ib to A1..A4
+                                          clk strobe code[3:0] rst_n
+                                                     |
+                                  sel[10:0]   [gain_reg, synthesised]
+ +== vga_channel, drawn: 837.5 x 406.5 um ==========|=================+
+ |  vg_hi 1.50 V                                    |                 |
+ |    |                                             |                 |
+ |  [tap string + TGs, drawn: 829.0 x 34.5 um] <----+                 |
+ |    | vgc = VG+Vc                                                   |
+ |  +=|===== vga_core, drawn: 751.1 x 176.0 um ======+                |
+ |  # +-- M1 --(s1)--[A1, R]--o1--+                  #                |
+ in --+                           +-- Ri, Rf --------#--[A3]------------ out
+(50R) +-- M2 --(s2)--[A2, R]--o2--+                  #    |           | (2 pF || 10 k)
+ |  # |   | VG = vg_lo 1.25 V                        #   vocm 0.80 V  |
+ |  +=|==============================================+                |
+ |    +--[A4] (R7, R8 and C8 drawn in the core)-- vcm - v --> A1, A2  |
+ |  A3, A4: op-amp cell, drawn: 294.9 x 168.1 um each                 |
+ |  [bias, drawn: 69.8 x 60.0 um: constant-gm + start-up] --> ib      |
+ +====================================================================+
 ```
 
 The blocks below are each one hand-written SPICE subcircuit, except the
 register, which is synthesised to sky130_fd_sc_hd cells and simulated as
-transistors in the top level. The core (M1, M2, R1 to R8, Cf1, Cf2, C8, A1
-and A2) is drawn, and every bench of the channel simulates its netlist as
-extracted from the layout. A3, A4, the tap string and the bias stay
-schematic. The picture below, written by `make picture`, shows the core with
+transistors in the top level. Every analog block is drawn: the core (M1, M2,
+R1 to R8, Cf1, Cf2, C8, A1 and A2), the op-amp cell that A3 and A4 place
+again, the tap string with its switches, and the bias. Every bench of the
+channel simulates each of them as extracted from its layout, with the
+parallel fingers of each device merged into one (`make netlists`), and
+estimates of the wiring between the blocks (benches/fixture/wiring.sp). The
+assembled channel, vga_channel, is drawn from the same blocks, and its own
+configuration checks its DRC, its LVS and its bandwidth with that wiring
+extracted. The picture below, written by `make picture`, shows the core with
 A1 on the left, the pair with its resistors and capacitors in the middle,
-and A2 on the right.
+and A2 on the right; the second shows the assembled channel, with the core
+in the middle, A3 (mirrored) and A4 under it with the bias between them, and
+the tap string over it.
 
 ![drawn core](doc/vga_core_layout.png)
+
+![drawn channel](doc/vga_channel_layout.png)
 
 | block | file |
 |---|---|
@@ -57,8 +72,10 @@ and A2 on the right.
 | tap string and switches | spice/vga_tap_string.spice |
 | constant-gm bias | spice/vga_bias.spice |
 | core (pair, A1, A2) | spice/vga_core.spice |
-| drawn core, its two cells and the kit helpers | layout/vga_core.py, layout/vga_opamp.py, layout/vga_triode_pair.py, layout/kit.py |
-| analog channel | spice/vga_channel.spice |
+| drawn core, its two cells and the drawing helpers | layout/vga_core.py, layout/vga_opamp.py, layout/vga_triode_pair.py, layout/kit.py, layout/rows.py |
+| drawn tap string | layout/vga_tap_string.py |
+| drawn bias | layout/vga_bias.py |
+| analog channel, and its drawn assembly | spice/vga_channel.spice, layout/vga_channel.py |
 | top with the register | spice/embvga.spice |
 | gain register | rtl/gain_reg.sv |
 
@@ -150,23 +167,28 @@ mismatch samples, ending with a table of rows, limits, figures and sources
 
     make typical
 
-The drawn core, written to build/gds/vga_core.gds (Magic's generators write
-the kit's devices, and the klayout.db scripts place and route them):
+The drawn blocks and the assembled channel, written to build/gds/ (Magic's
+generators write the kit's devices, and the klayout.db scripts place and
+route them), and the netlists that the channel benches simulate, extracted
+from them with each device's parallel fingers merged:
 
-    make layout
+    make layout netlists
 
-The tests, which are what CI runs after building the register and the layout
-from source:
+The tests, which are what CI runs after building the register, the layout
+and the netlists from source:
 
     make test
 
-`make test` runs the measurement tests with pytest, then
-`signoff run signoff/vga_core.toml` (DRC, LVS, extraction and the core's own
-row) and `signoff run signoff/embvga.toml` (every row of the channel, on the
-extracted core). The Python measurements and the model need numpy and scipy
-in the python3 on the PATH, and the layout scripts the klayout module. CI
-installs numpy, scipy, pytest and klayout in a virtual
-environment.
+`make test` runs the measurement tests with pytest, then every configuration
+in signoff/ whole: signoff/embvga.toml (every row of the channel, on the
+extracted blocks), signoff/vga_core.toml (DRC, LVS, extraction and the
+core's own row), signoff/vga_tap_string.toml (the string's steps),
+signoff/vga_bias.toml (the bias block's start-up) and
+signoff/vga_channel.toml (DRC and LVS of the assembled channel and its
+bandwidth). The drawn blocks' configurations run beside the channel's, and
+their logs follow its verdict. The Python measurements and the model need numpy and scipy in
+the python3 on the PATH, and the layout scripts the klayout module. CI
+installs numpy, scipy, pytest and klayout in a virtual environment.
 
 Each channel bench once at the three crossings of the corners, outside CI:
 
@@ -189,12 +211,12 @@ model, from the blocks alone over 30 samples at each corner.
 | folder | contents |
 |---|---|
 | spice/ | the circuits |
-| layout/ | klayout.db scripts of the drawn core and its picture |
+| layout/ | klayout.db scripts of the drawn blocks, the assembled channel and their pictures |
 | rtl/, tb/ | the gain register and its self-checking testbench |
 | benches/ | ngspice decks of every bench, and benches/blocks/ for block design |
 | embvga/ | the model and its command bench, and the measurements run after the benches (THD, gain, noise shares, intercept) |
 | scripts/ | synthesis, netlist writer, the settle and stability deck generators, the typical runner and the datasheet's tables and plots |
 | flow/ | the register's OpenROAD flow on sky130hd |
-| signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the channel and of each drawn block, the locked limits and the pending list |
 | tests/ | measurement tests, planted faults |
-| doc/ | datasheet, design review, design notes, and the plots of the core (make picture), the gain sweep (make sweep) and the noise figure (make nf) |
+| doc/ | datasheet, design review, design notes, and the pictures of the core and the channel (make picture), the gain sweep (make sweep) and the noise figure (make nf) |
