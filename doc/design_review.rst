@@ -188,3 +188,72 @@ bench.
      - thd bench at every corner. The planted fault core_gates_swapped
        (swapped gates) read 172.3 deg at tt against -7.9 deg without it
        (signoff sim, thd, schematic core).
+
+3 Findings on the drawn channel
+===============================
+
+The reading of the channel with its core drawn found the first two cases
+below, and the review of the plan for drawing the rest of the channel the
+third (DR9 of the plan's review).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV7
+     - CI's CPU time. A .ci/run on a clean clone took 1578 s on 8 cores and
+       about 11,000 CPU seconds, about 100 minutes on two cores, and every
+       block drawn finger by finger adds to it: the extracted core held 352
+       MOSFETs against 84 in the schematic, which doubled every transient
+       with the core in it.
+     - Risks CI
+     - The channel benches simulate each drawn block from a netlist written
+       at build time from Magic's extraction, with each group of parallel
+       fingers merged into one device with m=n and the kit's mult=n (make
+       netlists, scripts/merge_fingers.py). The benches through the
+       register (settle, startup, channel) run gear with the default
+       truncation tolerance and KLU, and the gain and stability benches KLU
+       with noopiter. Every bench keeps its cases, corners, samples and read
+       points.
+     - One recorded run of settle, startup, channel, stability and gain at
+       the four corners with all 120 gain samples (signoff sim, design
+       notes section 11): of 2513 printed figures, 2500 read the same as
+       before, power differed in the sixth digit and the start-up time by
+       at most 16 ns. `make compare` holds every row's figure on the merged
+       netlists against Magic's own (design notes section 14.3). The CPU
+       seconds and wall time of .ci/run are in design notes section 11.
+   * - RV8
+     - A3, A4, the tap string and the bias were simulated as schematic with
+       estimated wiring, so the tap switches' and A3's parasitics never
+       reached the rows.
+     - Risks bandwidth, gain_step, settling
+     - A3 and A4 are placements of the drawn op-amp cell, and the tap string
+       and the bias are drawn (layout/vga_tap_string.py, layout/vga_bias.py),
+       each a leaf of signoff/embvga.toml with its layout, so every channel
+       bench simulates all of them extracted. The assembled channel
+       (layout/vga_channel.py) has its own bandwidth row on its extracted
+       netlist, with the wiring between the blocks drawn.
+     - Every channel bench in .ci/run, with every block extracted. The
+       assembled channel's bandwidth at code 10 read 12.93 MHz at tt and
+       7.74 to 20.93 MHz over the corners, the least at ss_cold, against
+       5 MHz (signoff run signoff/vga_channel.toml, extracted layout).
+   * - DR9
+     - spice/vga_channel.spice held seven ideal wire capacitors, and
+       vga_opamp_wired three more on each of A3 and A4. LVS of the
+       assembled channel fails on ideal elements, and the wrapper hid A3
+       and A4 from the layout's op-amp instances.
+     - Blocks the assembled channel's configuration
+     - spice/vga_channel.spice holds only blocks and kit devices, with A3
+       and A4 placed as vga_opamp. The estimates on the nets between the
+       blocks moved into benches/fixture/wiring.sp, a subcircuit that each
+       channel deck includes and places beside the channel.
+     - LVS of the assembled channel matches (signoff run
+       signoff/vga_channel.toml). One recorded run of every bench at tt
+       before and after the move (signoff sim, no mismatch samples, commits
+       17e468c and 009a2b7): of 298 printed figures all read the same but
+       the offset bench's drift, 1.98e-8 against 2.01e-8 mV.

@@ -12,9 +12,11 @@ difference amplifier A3 cancels the square term, so that
 
 with Vc = 25 mV x 1.259^n taken from a res_high_po string. A4 drives the
 references of A1 and A2 with vcm - v, which holds the mid-channel potential of
-M1 and M2 constant. The core (M1, M2, R1 to R8, Cf1, Cf2, C8, A1 and A2) is
-drawn, and every figure of the channel below is simulated with the core as
-extracted from its layout.
+M1 and M2 constant. Every analog block is drawn: the core (M1, M2, R1 to R8,
+Cf1, Cf2, C8, A1 and A2), A3 and A4, the tap string and the bias, assembled
+into one drawn channel. The figures below name their runs: those of run CI2
+are simulated with every block extracted, and the earlier runs with the core
+alone extracted (section 1).
 
 ## 1 Sources of the figures
 
@@ -22,7 +24,7 @@ Each figure names its source and the run that made it. The source is one of:
 
 | source | meaning |
 |---|---|
-| extracted | ngspice on the whole channel, the core as extracted from its layout (capacitance only), A3, A4, the tap string and the bias as schematic transistors |
+| extracted | ngspice on the whole channel with its drawn blocks as extracted from their layouts (capacitance only). In every run of the table below but CI2 and channel, the core alone was drawn, and A3, A4, the tap string and the bias were schematic transistors. In runs CI2 and channel every analog block is extracted, with each device's parallel fingers merged into one (make netlists) |
 | schematic | ngspice on schematic transistors alone |
 | model | embvga/model.py, with its parameters from block simulations at the same corner |
 | routed | OpenROAD static timing of the routed register, 5 % derate |
@@ -369,11 +371,23 @@ R1 and R2 as eight interdigitated units with dummies, and A1 and A2 as two
 placements of one op-amp cell with ABBA input pairs, dummies and guard
 rings. It measures 751.1 x 176.0 um (0.132 mm2, extracted layout), has no DRC error in the
 kit's KLayout deck or in Magic's rules, and matches its schematic in LVS
-(run CI, signoff/vga_core.toml). A3, A4, the tap string, the bias and the
-register are not drawn, and the channel simulates them as schematic with
-estimated wiring capacitance.
+(run CI, signoff/vga_core.toml).
+
+A3 and A4 are two more placements of the op-amp cell (294.9 x 168.1 um), the
+tap string (829.0 x 34.5 um) is one row of 131 identical res_high_po units
+in string order with a dummy at each end and its eleven transmission gates
+beside their taps, and the bias (69.8 x 60.0 um) draws its NMOS and PMOS
+copies each in one row with dummies and the start-up devices apart. The
+assembled analog channel, layout/vga_channel.py, measures 837.5 x 406.5 um
+(0.340 mm2, drawn layout, without the register), has no DRC error, matches
+spice/vga_channel.spice in LVS, and its bandwidth at code 10 on its
+extracted netlist is 12.93 MHz at tt and at least 7.74 MHz (ss_cold) over
+the corners (run channel). The register's cells are placed and routed by
+the flow apart from the analog channel (section 3).
 
 ![drawn core](vga_core_layout.png)
+
+![drawn channel](vga_channel_layout.png)
 
 ## 12 Model
 

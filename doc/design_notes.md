@@ -67,9 +67,10 @@ In the channel benches the register also missed loads: at ff_hot the settle
 bench read every code from 0 to 6 at one gain (settle, ff_hot, with trap and
 a 1 ns limit). The block deck passed at ff_hot with a 2 ns limit under gear,
 and under trap with trtol=1, but failed under trap with the default trtol=7.
-Every bench that contains the register now runs gear with trtol=1, which
-keeps a 1 ns limit affordable, and the settle bench then read monotonic
-steps at ff_hot.
+Every bench that contains the register then ran gear with trtol=1, which
+kept a 1 ns limit affordable, and the settle bench then read monotonic
+steps at ff_hot. They now run gear with the default tolerance, which read
+the same figures at every corner in a third fewer iterations (section 11.1).
 
 **An echo of an indexed vector fails in ngspice.** Each element is copied
 into a scalar with let before it is printed.
@@ -502,6 +503,62 @@ its sign swap, is still short of its final level.
 mismatch samples, so gain_step and the offset stretch row are left to the
 sign-off run.
 
+### 11.1 CPU time with every block drawn
+
+A review run of .ci/run on a clean clone of 17e468c took 1578 s on 8 cores,
+and about 11,000 CPU seconds (RV7 of doc/design_review.rst). With A3, A4, the
+tap string and the bias drawn and simulated extracted as well, the CI budget
+is 9,000 CPU seconds and 25 minutes on 8 cores.
+
+**Merged fingers.** Magic's extraction holds every finger as its own device.
+`make netlists` writes each drawn block's netlist from it at build time with
+each group of parallel fingers on the same nets merged into one device with
+m=n and the kit's mult=n (section 14). The thd bench at tt, with the core, A3
+and A4 extracted, took 49 s on the merged netlists against 164 s on Magic's
+own, with the same THD of 0.3793 %.
+
+**Where the time went.** One `signoff run signoff/embvga.toml` with every
+block extracted and merged (8 cores, before the changes below) took 24 min
+16 s and 10,329 CPU seconds (`/usr/bin/time -v`). The benches' own times, from
+each ngspice run's start and end, were about 990 s a corner for settle,
+505 s for startup, 320 s for channel and 150 s for stability, and 1426 s for
+the 120 gain samples. Alone on the machine the settle bench at tt took 565 s,
+the channel bench 208 s and the thd bench 22 s, against 984, 318 and 65 s
+with eight runs at once: the runs share the cache and memory of one socket,
+so eight at once take up to three times the CPU seconds of one.
+
+The settle bench at tt made 31,497 time points and 8,179 rejected ones in
+129,941 iterations, 73 % of its time spent loading the devices, 680 of them
+in the register's 54 cells against 163 in the analog blocks. About two thirds
+of the points fall within 15 ns of the 358 clock edges, some 56 an edge,
+because each edge is a breakpoint of the source and the register's inner
+nodes switch within it; the rest are at the 4 ns step limit. A step limit of
+8 ns saved 5 % of the iterations (with trtol=1), and was not taken.
+
+**Truncation tolerance.** The benches through the register ran gear with
+trtol=1 (section 4), chosen when trap with the default tolerance let the
+kit's flip-flops miss loads. Under gear the default tolerance needs a third
+fewer iterations at tt: 86,438 against 129,941 for settle, 44,315 against
+67,236 for startup, 34,383 against 44,553 for channel. KLU cut a 3 us run of
+the channel deck from 70.8 to 51.5 s with the same iterations. The gain bench's
+operating points each fail Newton from zero and go on to gmin stepping, so it
+starts there (noopiter), with KLU; the stability bench took 46 s at tt with
+both against 66 s. The thd bench took longer with KLU and noopiter (27 against
+22 s) and keeps the default solver, and the noise bench keeps it because KLU breaks
+.noise.
+
+**Recorded run.** settle, startup, channel, stability and gain at the four
+corners with the 120 gain samples (`signoff sim`, 8 cores), once before and
+once after these options: of 2513 printed figures, 2500 read the same. The
+channel's power differed in the sixth digit (11.3699 against 11.3700 mW at
+ff_hot, 3.55302 against 3.55300 mW at ss_cold) and the start-up time by
+at most 16 ns (9.3776 against 9.3617 us at tt, within the bench's 20 ns step);
+every settle level, step and error, every gain of all 120 samples, every
+loop's margin and the channel's gains read the same to every digit printed.
+Under load the benches' times fell to about 575 s a corner for settle, 270 s
+for startup, 250 s for channel and 88 s for stability, and 1146 s for the
+gain samples: 5,889 CPU seconds against 9,280 for the same runs.
+
 ## 12 Model
 
 embvga/model.py carries the gain equation stage by stage, each stage with the
@@ -601,3 +658,214 @@ after eleven ac runs. Each .noise now runs first in its own deck. An output
 level read in an ac plot is the small-signal value, so the op-amp's swing
 levels read near 0.2 V for every setting until they were read from an op
 run.
+
+## 14 The whole channel drawn
+
+A3 and A4 are two more placements of the drawn op-amp cell, and the tap
+string and the bias are drawn by layout/vga_tap_string.py and
+layout/vga_bias.py. Each of the two has a configuration of its own
+(signoff/vga_tap_string.toml, signoff/vga_bias.toml) with DRC, LVS,
+extraction and one row on its extracted netlist at every corner, and each
+is a leaf of signoff/embvga.toml with its layout, so that every channel
+bench simulates it extracted. layout/vga_channel.py assembles the core, A3,
+A4, the string and the bias into build/gds/vga_channel.gds, with its routes
+at explicit coordinates, and signoff/vga_channel.toml checks its DRC, its
+LVS against spice/vga_channel.spice and its bandwidth.
+
+| block | drawn size | devices drawn | devices after the finger merge |
+|---|---|---|---|
+| core (M1, M2, A1, A2, R1 to R8, Cf1, Cf2, C8) | 751.1 x 176.0 um | 328 MOSFET fingers | 54, 42 dummies left out |
+| op-amp cell (A3, A4) | 294.9 x 168.1 um | 160 MOSFET fingers | 26, 16 dummies left out |
+| tap string and switches | 829.0 x 34.5 um | 46 MOSFETs, 133 resistor units | 46, 2 dummy units left out |
+| bias | 69.8 x 60.0 um | 14 MOSFETs | 11, 4 dummies left out |
+| assembled channel | 837.5 x 406.5 um (0.340 mm2) | all of the above | |
+
+The sizes are those of the cells' bounding boxes in build/gds (make layout),
+and the device counts those that scripts/merge_fingers.py printed from
+Magic's extractions (make netlists).
+
+### 14.1 Tap string and bias
+
+The string is one row of 131 identical res_high_po_5p73 units of 1.10 um in
+string order, with a dummy unit at each end, and the eleven transmission
+gates with their inverters and M2's gate switch in a row beside their taps.
+The bias draws xmn1 and the four xmn2 copies in one row (2 2 1 2 2) with a
+dummy at each end, the PMOS mirror and the four output copies in one row with
+dummies, and the start-up devices in a row apart, each row in its own guard
+ring.
+
+The bias is drawn with the same rows of tap rings, met2 bars, met3 risers
+and channel tracks as the op-amp cell, and layout/rows.py holds that
+drawing for both. Moving it there from the two scripts left the bias and
+the whole channel the same shape for shape as before (KLayout's LayoutDiff
+on both layouts drawn by the scripts before and after).
+
+Their own rows, from `signoff run` of each configuration on the extracted
+block at the four corners (tt, ss_cold, ss_hot, ff_hot): the string's steps
+read 1.9855 to 2.0134 dB against 2.00 +- 0.05 dB, with Vc at code 0 of 24.64
+to 24.73 mV and a string current of 13.7 to 17.9 uA; the bias started within
+9.30 to 9.49 us of the start of the 10 us ramp and gave at least 6.49 uA
+(10.16, 6.49, 9.23 and 15.43 uA). Magic extracted 272.7 fF of wiring
+capacitance in the bias.
+
+**Wiring estimates inside the blocks.** The schematics of the string and the
+bias each held two ideal capacitors for their wiring (vgc and vg2 to the
+pair's gates, pg and ng in the bias), which LVS of a drawn block cannot
+match. They are gone from spice/vga_tap_string.spice and spice/vga_bias.spice,
+and the extraction now gives that wiring: 112 fF on vgc against the 20 fF
+estimate, and 6 fF on vg2, whose switch sits at the string's end next to the
+core. The estimates between the blocks stay in benches/fixture/wiring.sp.
+
+**The start-up fault no longer reached the benches.** The planted fault
+startup_pullup_off ties the pull-up's gate to vdd in spice/vga_bias.spice.
+Once the channel benches simulate the bias as extracted, a patch of the
+schematic alone changes nothing that they run, and LVS of the bias would fail
+on it rather than the start-up row. The patch now makes the same change in
+layout/vga_bias.py, so the patched layout still matches the patched
+schematic and the bias benches read the dead reference. The row it aims at
+is bias_start_current, on the short bench benches/bias_start.sp (which
+section 11 calls benches/bias.sp, its name before the bias block's own
+configuration shared it).
+
+**Merged fingers, one device of the summed width rejected.** A netlist with
+each device's fingers as one device of the summed width with nf kept would
+also give each device the mismatch of its fingers together. The kit's model
+gives such a device about 5 % more current than its fingers apart (65.32
+against 62.16 uA in the probe that compared the two), so scripts/merge_fingers.py
+writes m=n with the kit's mult=n instead, which simulates the fingers' own
+currents and charges and draws mismatch once from their whole area.
+
+### 14.2 Assembled channel
+
+layout/vga_channel.py places the core on top, A3 (mirrored) and A4 under
+A1 and A2 with their ports facing the gap between them, the bias in the foot
+of that gap, and the tap string over the core, turned so that its gate
+outputs face the core with vgc west of vg2 as g1 is of g2. Each side has a
+met3 vdd strap next to the blocks and a vss strap outside it with a p-tap
+under it, so the met2 rails of one net pass under the other's strap. The
+core's south ports drop through the gap on met3 to the op-amp ports, the
+bias and reference nets cross them on met4, in leaves westwards and vcm
+eastwards so that the two never run side by side, and every port is
+labelled on metal in the top cell. spice/vga_channel.spice is the netlist
+that LVS compares with (DR9).
+
+`signoff run signoff/vga_channel.toml` ended SIGNOFF PASS: DRC, LVS and
+extraction of the whole channel, and its bandwidth at code 10 (full gain)
+from benches/channel_ac.sp on its extracted netlist, from 50 ohm into 2 pF
+|| 10 kohm: 12.93 MHz at tt, 7.74 MHz at ss_cold, 9.40 MHz at ss_hot and
+20.93 MHz at ff_hot, against 5 MHz. The ac bench of the channel, with the
+wiring between the blocks estimated, read 12.998 MHz at tt with every block
+extracted and merged.
+
+
+### 14.3 Merged netlists against Magic's own
+
+`make compare` ran every bench of signoff/embvga.toml at tt without
+mismatch samples, once with the drawn blocks as Magic extracted them
+(build/extracted, each finger its own device) and once on the merged
+netlists (build/merged), and the gain bench's 30 samples at ff_hot on each
+(commit 206fb76's circuits and layouts). Every row's figure is given below,
+as signoff's table printed it for each run.
+
+| bench | row and limit | Magic's netlist | merged netlist |
+|---|---|---|---|
+| settle | settling, 0.1 dB | 5.1442e-05 dB | 5.1442e-05 dB |
+| settle | settle_step, 1.6 to 2.4 dB | 1.8897 dB | 1.8897 dB |
+| model | model_gain, 0.3 dB | 0.03899 dB | 0.03899 dB |
+| flow | setup slack, hold slack, violations | 13.889 ns, 0.3354 ns, 0 | 13.889 ns, 0.3354 ns, 0 |
+| channel | channel_gain, 11 to 13 dB | 11.411 dB | 11.411 dB |
+| channel | channel_span, 18 to 22 dB | 19.785 dB | 19.785 dB |
+| channel | power, 8 mW | 6.6249 mW | 6.6249 mW |
+| startup | startup_time, 20 us | 9.3646 us (probe renamed) | 9.3617 us |
+| startup | startup_current, 5 uA | 10.155 uA (probe renamed) | 10.155 uA |
+| gain | gain_full_scale, 11 to 13 dB | 11.471 dB | 11.471 dB |
+| thd | thd, 1 % | 0.37931 % | 0.37931 % |
+| thd | gain_phase, -45 to 45 deg | -8.5437 deg | -8.5437 deg |
+| stability | phase_margin, 55 deg | 65.13 deg | 65.13 deg |
+| noise | noise_typical and noise, 30 and 35 nV/rtHz | 20.178 nV/rtHz | 20.178 nV/rtHz |
+| ac | bandwidth, 5 MHz | 12.998 MHz | 12.998 MHz |
+| bias | bias_start_time, 20 us | 9.377 us | 9.377 us |
+| bias | bias_start_current, 5 uA | 10.155 uA | 10.155 uA |
+| logic | logic_bench, 0 | 0 | 0 |
+
+The startup bench failed on Magic's netlist, because it probes the bias's
+reference device by its schematic name, xmn1, which the merged netlist keeps
+and Magic's calls X3. Its figures above come from one more run on a copy of
+the deck with the probe renamed (build/compare/startup_magic.sp, written with sed
+for this run and not kept). The offset bench has no row at tt. Of the
+244 figures that both runs printed, 239 read the same; the others are the
+start-up time above, the offset bench's drift (1.7e-8 against 5.1e-9 mV,
+both numerical noise) and three loop crossings in the seventh digit.
+
+Mismatch cannot compare sample for sample, since Magic's netlist draws each
+finger on its own and the merged one draws each device once for all its
+fingers. Over the same 30 seeds at ff_hot the steps read 1.872 to
+2.2785 dB on Magic's netlist (sigma 0.0665 dB over all steps) and 1.8838 to
+2.2175 dB on the merged one (sigma 0.0516 dB). Another 30 seeds on each
+(`signoff sim ... --seed 2`) read 1.9069 to 2.2119 dB and 1.8566 to
+2.2148 dB. Over the 60 samples the sigma of each step on Magic's netlist
+is 0.99 to 1.26 times that on the merged one, and an F-test of each step
+gives p = 0.07 to 0.95, so no single step differs at the 5 % level, but
+nine of the ten read lower. The kit's model draws delvto of each device
+with 1/sqrt(l w mult), which gives the merged device the spread of its
+fingers together, and no cause for a smaller spread was found. The merged
+netlist may then understate the step spread by up to about a fifth. The
+worst step over all 120 samples, 2.2785 dB on Magic's netlist, still meets
+2.4 dB.
+
+### 14.4 Crossings with every block drawn
+
+`make crossings` ran once with every analog block extracted in the channel
+benches (commit 206fb76's circuits and layouts, netlists merged), through
+benches/crossings.toml, and the shortest bench of each block through
+benches/blocks/*.toml on its schematic, the gain bench without mismatch
+samples. A row marked "at tt" is specified at typical alone, so its crossing
+figure is recorded and not judged, and the make target counts it as missed.
+
+| bench | row and limit | ff_cold_reshigh | ff_hot_lowvdd | ss_hot_reslow |
+|---|---|---|---|---|
+| gain | gain_step, 1.6 to 2.4 dB | 1.939 to 1.999 dB | 1.937 to 2.043 dB | 1.933 to 2.027 dB |
+| gain | gain_full_scale, 11 to 13 dB at tt | 16.43 dB (missed) | 7.62 dB (missed) | 7.39 dB (missed) |
+| noise | noise, 35 nV/rtHz | 12.5 nV/rtHz | 30.6 nV/rtHz | 30.7 nV/rtHz |
+| noise | noise_typical, 30 nV/rtHz at tt | 12.5 nV/rtHz | 30.6 nV/rtHz (missed) | 30.7 nV/rtHz (missed) |
+| thd | thd, 1 % | 0.59 % | 0.37 % | 0.40 % |
+| thd | gain_phase, -45 to +45 deg | -13.3 deg | -6.5 deg | -6.2 deg |
+| ac | bandwidth, 5 MHz | 7.82 MHz | 19.8 MHz | 21.6 MHz |
+| stability | phase_margin, 55 deg | 65.95 deg (A4) | 59.71 deg (A4) | 55.25 deg (A2) |
+| startup | startup_time, 20 us | 9.44 us | 9.26 us | 9.31 us |
+| startup | startup_current, 5 uA | 6.57 uA | 14.6 uA | 14.8 uA |
+| channel | channel_span, 18 to 22 dB | 19.77 dB | 19.90 dB | 19.84 dB |
+| channel | channel_gain, 11 to 13 dB at tt | 16.33 dB (missed) | 7.58 dB (missed) | 7.34 dB (missed) |
+| channel | power, 8 mW at tt | 3.76 mW | 8.27 mW (missed) | 8.04 mW (missed) |
+
+Every row that applies at every corner holds at the three crossings, and the
+rows at typical alone read as in section 10.5. The block benches read as in
+section 10.2: opamp_cmrr -50.9 to -55.9 dB at 100 kHz and -47.2 to -49.7 dB
+at 1 MHz, tapstring_dc steps 1.9855 to 2.0134 dB with 14.1 to 17.9 uA in the
+string, bias_ramp 6.57 to 14.8 uA, rprobe 1757 to 2216 ohm for the 2 kohm
+unit, and register_tran no errors.
+
+**A1's and A2's loops lost about 7 deg with the op-amp extracted.** At
+ss_hot_reslow the least margin is now A2's at code 10, 55.25 deg with its
+crossing at 54.2 MHz, and A1 reads 57.05 deg, where the schematic op-amp
+gave at least 62.3 and 64.5 deg (section 10.1). The stability bench breaks
+A1 and A2 in a probe copy of the core, and that copy now places the
+extracted op-amp, whose wiring adds to its internal nodes. A4 reads 56.9 deg
+there. At the four corners the least margin is 63.1 deg (ff_hot), and no
+crossing is a corner of the specification, so no row is missed. The low
+resistors at this crossing raise every op-amp's bias to 14.8 uA and with it
+the op-amps' unity-gain frequency. A larger Miller capacitor in the op-amp
+cell would move the crossing down, but it was neither simulated nor made in
+this step.
+
+### 14.5 Wire estimates moved out of the channel netlist
+
+spice/vga_channel.spice had held seven ideal wire capacitors, and A3 and A4
+had been placed through vga_opamp_wired with three more each, which LVS of
+the assembled channel cannot match (DR9). The channel netlist now holds only
+the blocks, with A3 and A4 placed as vga_opamp, and the same estimates stand
+in benches/fixture/wiring.sp, a subcircuit that every channel deck places
+beside the channel on its inner nets. Every bench at tt before and after the
+move (`signoff sim`, no mismatch samples, commits 17e468c and 009a2b7) read
+298 figures, all the same but the offset bench's drift (1.98e-8 against
+2.01e-8 mV, both numerical noise).
