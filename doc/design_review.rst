@@ -225,8 +225,10 @@ third (DR9 of the plan's review).
        notes section 11): of 2513 printed figures, 2500 read the same as
        before, power differed in the sixth digit and the start-up time by
        at most 16 ns. `make compare` holds every row's figure on the merged
-       netlists against Magic's own (design notes section 14.3). The CPU
-       seconds and wall time of .ci/run are in design notes section 11.
+       netlists against Magic's own (design notes section 14.3). .ci/run on
+       a clean clone of 8ab4d67 took 17 min 41 s and 6,888 CPU seconds on
+       8 cores, with every block drawn and simulated extracted, all five
+       configurations SIGNOFF PASS (design notes section 11.1).
    * - RV8
      - A3, A4, the tap string and the bias were simulated as schematic with
        estimated wiring, so the tap switches' and A3's parasitics never

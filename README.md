@@ -96,61 +96,67 @@ The pins of the top level are listed below.
 ## 2 Results
 
 The figures below come from one run of .ci/run on a clean clone with nothing
-beside it and an empty HOME (commit ba7a0bb, 18 min 5 s). Both configurations
-ended SIGNOFF PASS, with signoff/pending empty. Its `signoff run signoff/embvga.toml` simulated the
-whole channel with the core as extracted from its layout (capacitance only)
-and every other block as transistors, the register synthesised to
-sky130_fd_sc_hd cells, over the corners tt (1.80 V, 27 C), ss_cold (1.62 V,
--40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). Rows marked
-"extracted core" are judged with the drawn core in place, and A3, A4, the tap
-string and the bias are schematic in every one of them. Only the model row
-compares the Python model with the transistors. The worst value over the
-corners is given, with its corner.
+beside it and an empty HOME (commit 8ab4d67, 17 min 41 s and 6,888 CPU
+seconds on 8 cores). All five configurations ended SIGNOFF PASS, with
+signoff/pending empty. Its `signoff run signoff/embvga.toml` simulated the
+whole channel with every analog block (the core, A3, A4, the tap string and
+the bias) as extracted from its layout (capacitance only, with each device's
+parallel fingers merged), the wiring between the blocks estimated, and the
+register synthesised to sky130_fd_sc_hd cells, over the corners tt (1.80 V,
+27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
+85 C). Rows marked "extracted" are judged with every drawn block in place.
+Only the model row compares the Python model with the transistors. The worst
+value over the corners is given, with its corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| gain step, 30 samples at each corner | 1.6 to 2.4 dB | 2.32 dB (lowest 1.83 dB) | ff_hot, sample 25 | extracted core | met |
-| full-scale gain | 11 to 13 dB at tt | 11.47 dB | tt | extracted core | met |
-| input noise at 1 MHz, typical | 30 nV/rtHz | 20.2 nV/rtHz | tt | extracted core | met |
-| input noise at 1 MHz | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot | extracted core | met |
-| THD, 100 mV peak at the pin, 1 MHz | 1 % | 0.61 % | ss_cold | extracted core | met |
-| phase of the gain at 1 MHz (own row) | -45 to 45 deg | -12.8 deg | ss_cold | extracted core | met |
-| -3 dB bandwidth | 5 MHz | 7.7 MHz | ss_cold | extracted core | met |
-| settling 1 us after a code change | 0.1 dB | 0.00006 dB | ss_hot | extracted core | met |
-| static steps through the register (own row) | 1.6 to 2.4 dB | 1.86 dB (highest 2.05 dB) | ss_cold | extracted core | met |
-| phase margin, every loop and code | 55 deg | 68.6 deg | ff_hot | extracted core for A3 and A4, schematic probe copy for A1 and A2 | met |
+| gain step, 30 samples at each corner | 1.6 to 2.4 dB | 2.22 dB (lowest 1.84 dB) | ff_hot, sample 29 | extracted | met |
+| full-scale gain | 11 to 13 dB at tt | 11.47 dB | tt | extracted | met |
+| input noise at 1 MHz, typical | 30 nV/rtHz | 20.2 nV/rtHz | tt | extracted | met |
+| input noise at 1 MHz | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot | extracted | met |
+| THD, 100 mV peak at the pin, 1 MHz | 1 % | 0.62 % | ss_cold | extracted | met |
+| phase of the gain at 1 MHz (own row) | -45 to 45 deg | -13.2 deg | ss_cold | extracted | met |
+| -3 dB bandwidth | 5 MHz | 7.8 MHz | ss_cold | extracted | met |
+| -3 dB bandwidth of the assembled channel (own row) | 5 MHz | 7.74 MHz | ss_cold | extracted layout of the whole channel | met |
+| settling 1 us after a code change | 0.1 dB | 0.0003 dB | ss_hot | extracted | met |
+| static steps through the register (own row) | 1.6 to 2.4 dB | 1.86 dB (highest 2.05 dB) | ss_cold | extracted | met |
+| phase margin, every loop and code | 55 deg | 63.1 deg | ff_hot | extracted for A3 and A4, probe copy of the core's schematic with the extracted op-amp for A1 and A2 | met |
 | A1 and A2 closed-loop peaking, code 10 (own row, core alone) | 0.8 dB | 0.44 dB | ff_hot | extracted core | met |
-| start-up time, 10 us ramp | 20 us | 9.5 us | ss_cold | extracted core | met |
-| bias current after start-up | 5 uA | 6.5 uA | ss_cold | extracted core | met |
-| bias block start-up alone (own rows) | 20 us, 5 uA | 9.5 us, 6.5 uA | ss_cold | schematic | met |
-| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.41 dB | tt | extracted core | met |
-| span from code 0 to code 10 | 18 to 22 dB | 19.65 dB (highest 19.95 dB) | ss_hot | extracted core | met |
-| power | 8 mW at tt | 6.62 mW | tt | extracted core | met |
-| output offset, 3 sigma (stretch) | 50 mV | -39.2 mV | tt | extracted core | met |
+| start-up time, 10 us ramp | 20 us | 9.5 us | ss_cold | extracted | met |
+| bias current after start-up | 5 uA | 6.5 uA | ss_cold | extracted | met |
+| bias block start-up alone (own rows) | 20 us, 5 uA | 9.5 us, 6.5 uA | ss_cold | extracted bias | met |
+| tap string steps alone (own row) | 1.95 to 2.05 dB | 1.9855 dB (highest 2.0134 dB) | tt | extracted string | met |
+| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.41 dB | tt | extracted | met |
+| span from code 0 to code 10 | 18 to 22 dB | 19.63 dB (highest 19.94 dB) | ss_hot | extracted | met |
+| power | 8 mW at tt | 6.62 mW | tt | extracted | met |
+| output offset, 3 sigma (stretch) | 50 mV | 26.6 mV | tt | extracted | met |
 | register testbench failures | 0 | 0 | RTL and gate netlist | logic simulation | met |
 | setup and hold slack, 5 % derate | 0 ns | 13.89 and 0.34 ns | slow and fast Liberty | routed register | met |
 | routing and DRC violations | 0 | 0 | | routed register | met |
-| model against transistors, every code | 0.3 dB | 0.048 dB | ss_cold, code 0 | model and extracted core | met |
+| model against transistors, every code | 0.3 dB | 0.047 dB | ss_cold | model and extracted | met |
 
 doc/datasheet.md gives every figure at every corner, the gain of every code,
 the input impedance, the noise figure, the intercept, the supply rejection,
 the power at the crossings and the register's timing, each with its source
-and run.
+and run; most of its characterisation comes from earlier runs with the core
+alone drawn, and says so.
 
-The same run's `signoff run signoff/vga_core.toml` ended SIGNOFF PASS: no DRC
-error in the kit's KLayout deck or in Magic's full rules for vga_core and for
-the op-amp cell alone, an LVS match of both (123 and 45 devices), 8.95 pF of
-extracted wiring capacitance in the core, and the peaking row above. The core
-is 751.1 x 176.0 um (0.132 mm2, drawn layout). Full-scale gain spreads with mobility from
-7.57 dB at ff_hot to 16.10 dB at ss_cold (same run, gain bench, first
-mismatch sample of each corner, extracted core). The four planted faults
-of the channel and the layout fault of the core were each caught in the same
-run: the bias without its start-up pull-up (0.08 nA at ss_cold, schematic
-bias block), the register without its
-clamp (8144 failures over both netlists), the core's gates swapped (167 to
-175 deg), the core's reference tied to vcm (model error 6.23 to 6.27 dB), and
-the pair's gate tracks shorted in the layout (LVS). Figures at
-the crossings are in doc/design_notes.md, section 10, and the datasheet.
+The same run's other configurations ended SIGNOFF PASS with no DRC error in
+the kit's KLayout deck or in Magic's rules and an LVS match for every drawn
+block: the core and the op-amp cell alone (signoff/vga_core.toml, 8.95 pF of
+extracted wiring in the core and the peaking row above), the tap string, the
+bias, and the assembled channel (837.5 x 406.5 um, 0.340 mm2, 18.5 pF of
+extracted wiring, bandwidth at code 10 from 7.74 MHz at ss_cold to 20.93 MHz
+at ff_hot). Full-scale gain spreads with mobility from 7.65 dB at ff_hot to
+16.17 dB at ss_cold (same run, gain bench, first mismatch sample of each
+corner). The four planted faults of the
+channel and the layout fault of the core were each caught in the same run:
+the bias without its start-up pull-up (2.3e-5 uA at ss_cold, extracted
+bias), the register without its clamp (8144 failures over both netlists),
+the core's gates swapped (167 to 174 deg), the core's reference tied to vcm
+(model error 6.23 to 6.27 dB), and the pair's gate tracks shorted in the
+layout (LVS). Figures at the crossings are in doc/design_notes.md, sections
+10 and 14.4.
 
 ## 3 Use
 

@@ -24,7 +24,7 @@ Each figure names its source and the run that made it. The source is one of:
 
 | source | meaning |
 |---|---|
-| extracted | ngspice on the whole channel with its drawn blocks as extracted from their layouts (capacitance only). In every run of the table below but CI2 and channel, the core alone was drawn, and A3, A4, the tap string and the bias were schematic transistors. In runs CI2 and channel every analog block is extracted, with each device's parallel fingers merged into one (make netlists) |
+| extracted | ngspice on the whole channel with its drawn blocks as extracted from their layouts (capacitance only). In every run of the table below but CI2, crossings2 and compare, the core alone was drawn, and A3, A4, the tap string and the bias were schematic transistors. In those three every analog block is extracted, with each device's parallel fingers merged into one (make netlists), except where compare names Magic's own netlist |
 | schematic | ngspice on schematic transistors alone |
 | model | embvga/model.py, with its parameters from block simulations at the same corner |
 | routed | OpenROAD static timing of the routed register, 5 % derate |
@@ -35,12 +35,16 @@ The runs are listed below. Every run used the locked corners: tt (1.80 V,
 (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low), and where named the
 crossings ff_cold_reshigh (ff, high, 1.62 V, -40 C), ff_hot_lowvdd (ff, low,
 1.62 V, 85 C) and ss_hot_reslow (ss, low, 1.62 V, 85 C). The circuits and
-the layout scripts are the same in every run listed, and the run CI read
-every row's figure as the runs before it did.
+the layout scripts are the same in every run listed up to CI. Runs CI2,
+crossings2 and compare add the drawn A3, A4, tap string and bias, and the
+solver options that design_notes.md, section 11.1 gives.
 
 | run | command | commit |
 |---|---|---|
 | CI | .ci/run on a clean clone: `signoff run` on both configurations, SIGNOFF PASS | ba7a0bb |
+| CI2 | .ci/run on a clean clone with every analog block drawn: `signoff run` on every configuration in signoff/, SIGNOFF PASS | 8ab4d67 |
+| crossings2 | `make crossings` with every analog block extracted in the channel benches | 206fb76 |
+| compare | `make compare`, every bench at tt on Magic's netlists and on the merged ones | 206fb76 |
 | corners | `signoff sim signoff/embvga.toml BENCH --corner C` for noise, thd, ac, stability, startup and bias at ss_cold, ss_hot and ff_hot | 86045a8 |
 | typical | `make typical` at JOBS=2, every bench at tt without mismatch samples | 9b745ec, Makefile as in 9e169e2 |
 | settle | `signoff sim signoff/embvga.toml settle --corner C` at ss_cold, ss_hot and ff_hot | a1b1f69 |
@@ -52,6 +56,36 @@ every row's figure as the runs before it did.
 | power | `make power` | 89eef02 |
 | flow | `signoff sim signoff/embvga.toml flow`, with build/flow/timing.rpt | 4ff2ffe |
 | register | `signoff sim benches/blocks/register.toml register_tran` at the four corners | 4ff2ffe |
+
+### 1.1 Rows with every block drawn
+
+The table below gives each row of signoff/embvga.toml, and the own rows of
+the assembled channel and of the tap string, at each corner in run CI2,
+where every analog block is extracted. It is copied from the values that
+signoff wrote in that run. A row specified at tt alone was read there alone.
+The output offset over 30 samples at tt reads -22.98 to 26.59 mV (mean
+plus and minus three sigma), and the settling figure is the largest over the
+nine code changes.
+
+| row | unit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| gain_step, 30 samples | dB | 1.857 to 2.160 | 1.861 to 2.145 | 1.835 to 2.137 | 1.884 to 2.218 |
+| gain_full_scale | dB | 11.47 | | | |
+| noise | nV/rtHz | 20.18 | 12.57 | 28.30 | 29.94 |
+| thd | % | 0.379 | 0.616 | 0.398 | 0.372 |
+| gain_phase | deg | -8.5 | -13.2 | -11.5 | -5.8 |
+| bandwidth | MHz | 13.00 | 7.77 | 9.45 | 21.06 |
+| settling | dB | 5.1e-5 | 9.1e-5 | 3.0e-4 | 8.1e-5 |
+| settle_step | dB | 1.890 to 2.001 | 1.863 to 1.985 | 1.897 to 1.982 | 1.904 to 2.049 |
+| phase_margin | deg | 65.1 to 78.9 | 64.2 to 83.1 | 65.3 to 80.1 | 63.1 to 74.6 |
+| startup_time | us | 9.36 | 9.49 | 9.30 | 9.29 |
+| startup_current | uA | 10.16 | 6.49 | 9.23 | 15.43 |
+| channel_gain | dB | 11.41 | | | |
+| channel_span | dB | 19.79 | 19.77 | 19.63 | 19.94 |
+| power | mW | 6.62 | | | |
+| model_gain | dB | 0.039 | 0.047 | 0.023 | 0.046 |
+| channel_bandwidth, assembled channel | MHz | 12.93 | 7.74 | 9.40 | 20.93 |
+| tapstring_step, string alone | dB | 1.9855 to 2.0134 over the four corners | | | |
 
 ## 2 Pins and operating conditions
 
@@ -382,7 +416,7 @@ assembled analog channel, layout/vga_channel.py, measures 837.5 x 406.5 um
 (0.340 mm2, drawn layout, without the register), has no DRC error, matches
 spice/vga_channel.spice in LVS, and its bandwidth at code 10 on its
 extracted netlist is 12.93 MHz at tt and at least 7.74 MHz (ss_cold) over
-the corners (run channel). The register's cells are placed and routed by
+the corners (run CI2, signoff/vga_channel.toml). The register's cells are placed and routed by
 the flow apart from the analog channel (section 3).
 
 ![drawn core](vga_core_layout.png)

@@ -536,16 +536,16 @@ nodes switch within it; the rest are at the 4 ns step limit. A step limit of
 8 ns saved 5 % of the iterations (with trtol=1), and was not taken.
 
 **Truncation tolerance.** The benches through the register ran gear with
-trtol=1 (section 4), chosen when trap with the default tolerance let the
-kit's flip-flops miss loads. Under gear the default tolerance needs a third
-fewer iterations at tt: 86,438 against 129,941 for settle, 44,315 against
-67,236 for startup, 34,383 against 44,553 for channel. KLU cut a 3 us run of
-the channel deck from 70.8 to 51.5 s with the same iterations. The gain bench's
-operating points each fail Newton from zero and go on to gmin stepping, so it
-starts there (noopiter), with KLU; the stability bench took 46 s at tt with
-both against 66 s. The thd bench took longer with KLU and noopiter (27 against
-22 s) and keeps the default solver, and the noise bench keeps it because KLU breaks
-.noise.
+trtol=1 (section 4), chosen when trap with the default tolerance let the kit's
+flip-flops miss loads. Under gear the default tolerance needs a third fewer
+iterations at tt: 86,438 against 129,941 for settle, 44,315 against 67,236 for
+startup, 34,383 against 44,553 for channel. KLU cut a 3 us run of the channel
+deck from 70.8 to 51.5 s with the same iterations. The gain bench's operating
+points each fail Newton from zero and go on to gmin stepping, so it starts
+there (noopiter), with KLU; the stability bench took 46 s at tt with both
+against 66 s. The thd bench took longer with KLU and noopiter (27 against 22
+s) and keeps the default solver, and the noise bench keeps it because KLU
+breaks .noise.
 
 **Recorded run.** settle, startup, channel, stability and gain at the four
 corners with the 120 gain samples (`signoff sim`, 8 cores), once before and
@@ -558,6 +558,24 @@ loop's margin and the channel's gains read the same to every digit printed.
 Under load the benches' times fell to about 575 s a corner for settle, 270 s
 for startup, 250 s for channel and 88 s for stability, and 1146 s for the
 gain samples: 5,889 CPU seconds against 9,280 for the same runs.
+
+**Running the drawn blocks' configurations beside the channel's.** `make
+test` ran the five configurations one after another, and signoff/embvga.toml
+alone took 24 min. The four configurations of the drawn blocks now run beside
+it, two cores each, while its first minutes extract the blocks on one core
+and its long benches hold the rest, and their logs are printed after its
+verdict.
+
+**Result.** .ci/run on a clean clone of 8ab4d67 with ../shared beside it and
+an empty HOME ended with exit 0 and SIGNOFF PASS for all five
+configurations, in 17 min 41 s and 6,888 CPU seconds (6,814.5 user and 73.1
+system, `/usr/bin/time -v` on 8 cores), against the budget of 25 minutes and
+9,000 CPU seconds. Its benches' own times were 532 to 584 s a corner for
+settle, 255 to 320 s for startup, 202 to 216 s for channel, 82 to 102 s for
+stability and 42 to 59 s for thd, 1103 s for the 120 gain samples and 61 s
+for the 30 offset samples. `make typical` on the merged netlists took 7 min
+31 s at JOBS=3 (the merged half of `make compare`, with one more
+simulation running beside it).
 
 ## 12 Model
 
@@ -701,12 +719,12 @@ the whole channel the same shape for shape as before (KLayout's LayoutDiff
 on both layouts drawn by the scripts before and after).
 
 Their own rows, from `signoff run` of each configuration on the extracted
-block at the four corners (tt, ss_cold, ss_hot, ff_hot): the string's steps
-read 1.9855 to 2.0134 dB against 2.00 +- 0.05 dB, with Vc at code 0 of 24.64
-to 24.73 mV and a string current of 13.7 to 17.9 uA; the bias started within
-9.30 to 9.49 us of the start of the 10 us ramp and gave at least 6.49 uA
-(10.16, 6.49, 9.23 and 15.43 uA). Magic extracted 272.7 fF of wiring
-capacitance in the bias.
+block at the four corners (tt, ss_cold, ss_hot, ff_hot, .ci/run of 8ab4d67):
+the string's steps read 1.9855 to 2.0134 dB against 2.00 +- 0.05 dB, with Vc
+at code 0 of 24.64 to 24.73 mV and a string current of 13.7 to 17.9 uA; the
+bias started within 9.30 to 9.49 us of the start of the 10 us ramp and gave at
+least 6.49 uA (10.16, 6.49, 9.23 and 15.43 uA). Magic extracted 272.7 fF of
+wiring capacitance in the bias.
 
 **Wiring estimates inside the blocks.** The schematics of the string and the
 bias each held two ideal capacitors for their wiring (vgc and vg2 to the
@@ -731,9 +749,10 @@ configuration shared it).
 each device's fingers as one device of the summed width with nf kept would
 also give each device the mismatch of its fingers together. The kit's model
 gives such a device about 5 % more current than its fingers apart (65.32
-against 62.16 uA in the probe that compared the two), so scripts/merge_fingers.py
-writes m=n with the kit's mult=n instead, which simulates the fingers' own
-currents and charges and draws mismatch once from their whole area.
+against 62.16 uA in the probe that compared the two), so
+scripts/merge_fingers.py writes m=n with the kit's mult=n instead, which
+simulates the fingers' own currents and charges and draws mismatch once from
+their whole area.
 
 ### 14.2 Assembled channel
 
@@ -749,13 +768,14 @@ eastwards so that the two never run side by side, and every port is
 labelled on metal in the top cell. spice/vga_channel.spice is the netlist
 that LVS compares with (DR9).
 
-`signoff run signoff/vga_channel.toml` ended SIGNOFF PASS: DRC, LVS and
-extraction of the whole channel, and its bandwidth at code 10 (full gain)
-from benches/channel_ac.sp on its extracted netlist, from 50 ohm into 2 pF
-|| 10 kohm: 12.93 MHz at tt, 7.74 MHz at ss_cold, 9.40 MHz at ss_hot and
-20.93 MHz at ff_hot, against 5 MHz. The ac bench of the channel, with the
-wiring between the blocks estimated, read 12.998 MHz at tt with every block
-extracted and merged.
+`signoff run signoff/vga_channel.toml` ended SIGNOFF PASS in .ci/run of
+8ab4d67: DRC, LVS and extraction of the whole channel (18.5 pF of wiring),
+and its bandwidth at code 10 (full gain) from benches/channel_ac.sp on its
+extracted netlist, driven from 50 ohm and loaded with 2 pF in parallel with
+10 kohm. It read 12.93 MHz at tt, 7.74 MHz at ss_cold, 9.40 MHz at ss_hot
+and 20.93 MHz at ff_hot, against 5 MHz. The ac bench of the channel, with
+the wiring between the blocks estimated and every block extracted and
+merged, read 13.00 MHz at tt and 7.77 MHz at ss_cold in the same run.
 
 
 ### 14.3 Merged netlists against Magic's own
@@ -791,11 +811,11 @@ as signoff's table printed it for each run.
 The startup bench failed on Magic's netlist, because it probes the bias's
 reference device by its schematic name, xmn1, which the merged netlist keeps
 and Magic's calls X3. Its figures above come from one more run on a copy of
-the deck with the probe renamed (build/compare/startup_magic.sp, written with sed
-for this run and not kept). The offset bench has no row at tt. Of the
-244 figures that both runs printed, 239 read the same; the others are the
-start-up time above, the offset bench's drift (1.7e-8 against 5.1e-9 mV,
-both numerical noise) and three loop crossings in the seventh digit.
+the deck with the probe renamed (build/compare/startup_magic.sp, written with
+sed for this run and not kept). The offset bench has no row at tt. Of the 244
+figures that both runs printed, 239 read the same; the others are the start-up
+time above, the offset bench's drift (1.7e-8 against 5.1e-9 mV, both numerical
+noise) and three loop crossings in the seventh digit.
 
 Mismatch cannot compare sample for sample, since Magic's netlist draws each
 finger on its own and the merged one draws each device once for all its
@@ -808,8 +828,11 @@ is 0.99 to 1.26 times that on the merged one, and an F-test of each step
 gives p = 0.07 to 0.95, so no single step differs at the 5 % level, but
 nine of the ten read lower. The kit's model draws delvto of each device
 with 1/sqrt(l w mult), which gives the merged device the spread of its
-fingers together, and no cause for a smaller spread was found. The merged
-netlist may then understate the step spread by up to about a fifth. The
+fingers together. A probe of one nfet_01v8_lvt drawn as four 4/0.5 fingers
+beside one device of 4/0.5 with m=4 and mult=4, over 60 seeds at tt, read a
+drain-current sigma of 3.08 % and 3.12 %, so no cause for a smaller spread
+was found in the merge, and the difference may be chance. If it is not, the
+merged netlist understates the step spread by up to about a fifth. The
 worst step over all 120 samples, 2.2785 dB on Magic's netlist, still meets
 2.4 dB.
 
