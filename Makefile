@@ -77,7 +77,7 @@ OPAMP_GDS    := $(BUILD)/gds/vga_opamp.gds
 STRING_GDS   := $(BUILD)/gds/vga_tap_string.gds
 BIAS_GDS     := $(BUILD)/gds/vga_bias.gds
 CHANNEL_GDS  := $(BUILD)/gds/vga_channel.gds
-CORE_SCRIPT  := layout/vga_core.py layout/vga_opamp.py layout/vga_triode_pair.py layout/kit.py
+CORE_SCRIPT  := layout/vga_core.py layout/vga_opamp.py layout/vga_triode_pair.py layout/kit.py layout/rows.py
 BLOCK_GDS    := $(CORE_GDS) $(STRING_GDS) $(BIAS_GDS)
 
 layout: $(BLOCK_GDS) $(CHANNEL_GDS)
@@ -88,7 +88,7 @@ $(CORE_GDS) $(OPAMP_GDS) &: $(CORE_SCRIPT)
 $(STRING_GDS): layout/vga_tap_string.py layout/kit.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_tap_string.py
 
-$(BIAS_GDS): layout/vga_bias.py layout/kit.py
+$(BIAS_GDS): layout/vga_bias.py layout/kit.py layout/rows.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_bias.py
 
 $(CHANNEL_GDS): layout/vga_channel.py layout/vga_tap_string.py layout/vga_bias.py $(CORE_SCRIPT)
