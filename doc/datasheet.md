@@ -407,7 +407,8 @@ rings. It measures 751.1 x 176.0 um (0.132 mm2, extracted layout), has no DRC er
 kit's KLayout deck or in Magic's rules, and matches its schematic in LVS
 (run CI, signoff/vga_core.toml).
 
-A3 and A4 are two more placements of the op-amp cell (294.9 x 168.1 um), the
+Every size below is the drawn cell's bounding box from `make layout`. A3
+and A4 are two more placements of the op-amp cell (294.9 x 168.1 um), the
 tap string (829.0 x 34.5 um) is one row of 131 identical res_high_po units
 in string order with a dummy at each end and its eleven transmission gates
 beside their taps, and the bias (69.8 x 60.0 um) draws its NMOS and PMOS

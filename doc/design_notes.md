@@ -777,6 +777,13 @@ and 20.93 MHz at ff_hot, against 5 MHz. The ac bench of the channel, with
 the wiring between the blocks estimated and every block extracted and
 merged, read 13.00 MHz at tt and 7.77 MHz at ss_cold in the same run.
 
+The same run's extractions show how well benches/fixture/wiring.sp stands in
+for the routing between the blocks. The assembled channel holds 18,542 fF of
+wiring capacitance and its blocks 18,142 fF between them (core 8,952 fF, two
+op-amp cells of 4,029 fF, string 860 fF, bias 273 fF), so its routing adds
+about 400 fF against the fixture's 350 fF. The fixture's capacitors are not
+compared net by net.
+
 
 ### 14.3 Merged netlists against Magic's own
 
@@ -835,6 +842,11 @@ was found in the merge, and the difference may be chance. If it is not, the
 merged netlist understates the step spread by up to about a fifth. The
 worst step over all 120 samples, 2.2785 dB on Magic's netlist, still meets
 2.4 dB.
+
+**make compare stopped at its first failure.** Its recipe ended on the first
+run that failed, so the startup bench's failure on Magic's netlist left the
+merged half and the gain samples unrun; those were run separately with the same
+commands. Every step now runs, and the target fails at the end if any did.
 
 ### 14.4 Crossings with every block drawn
 
