@@ -32,7 +32,7 @@ class NoiseError(ValueError):
     """A noise summary that does not add up or cannot be read."""
 
 
-def shares(vectors, limit_pct=1.0):
+def shares(vectors, limit_pct=1.0, blocks=BLOCKS):
     """Input-referred noise of each block in nV/rtHz, from the per-device densities."""
     try:
         total = float(vectors["onoise_spectrum"][0])
@@ -47,7 +47,7 @@ def shares(vectors, limit_pct=1.0):
         if not match:
             continue
         path = next(group for group in match.groups() if group)
-        block = next((block for block, pattern in BLOCKS if re.search(pattern, path)), "other")
+        block = next((block for block, pattern in blocks if re.search(pattern, path)), "other")
         sums[block] = sums.get(block, 0.0) + float(values[0])
     counted = sum(sums.values())
     if abs(counted - total) > limit_pct / 100 * total:

@@ -5,7 +5,10 @@
 """Writes benches/settle.sp, whose stimulus and measures follow one timeline.
 
 Usage: python3 scripts/settle_deck.py > benches/settle.sp
+       python3 scripts/settle_deck.py --differential > benches/diff/settle.sp
 """
+
+import argparse
 
 PERIOD = 200e-9          # 5 MHz, the slowest clock
 FIRST_EDGE = 100e-9      # rising edges at FIRST_EDGE + k * PERIOD
@@ -27,6 +30,7 @@ CHANGE_GAP = 6           # last load of one change to the first of the next
 STOP_MARGIN = 20e-9
 TIME_TOLERANCE = 1e-12
 WIRED = ("vgc", "vg2", "ao", "an", "dn", "dp")   # channel nets under the wiring estimates
+DIFF_WIRED = ("vgc", "vg2", "xcore.xa", "xcore.xb", "xcore.xamp.n1n", "xcore.xamp.n1p", "xcore.xamp.sense")
 
 STATIC_CODES = tuple(range(10, -1, -1))
 
@@ -64,6 +68,12 @@ class Pwl:
         if time <= self.points[-1][0]:
             raise ValueError(f"a step at {time} s does not follow the one at {self.points[-1][0]} s")
         self.points += [(time, self.points[-1][1]), (time + self.ramp, level)]
+
+    def scaled(self, gain):
+        """A copy whose excursions from the common mode are multiplied by gain."""
+        copy = Pwl(0.5 + gain * (self.points[0][1] - 0.5), self.ramp)
+        copy.points = [(time, 0.5 + gain * (level - 0.5)) for time, level in self.points]
+        return copy
 
     def text(self, high):
         words = []
@@ -147,15 +157,23 @@ def quiet(measures, sources):
                                      f"inside the read from {start} s to {stop} s")
 
 
-def deck():
+def deck(differential=False):
     strobe, code, reset, source, measures, changes, stop = timeline()
     out = []
     write = out.append
-    write("embvga settle bench")
-    write("* " + "-" * 77)
-    write("* settle.sp    gain settling after code changes through the register")
-    write("* " + "-" * 77)
-    write("* Written by scripts/settle_deck.py. Edit the script, not this file.")
+    if differential:
+        write("embvga_diff settle bench")
+        write("* " + "-" * 77)
+        write("* settle.sp    differential gain settling through the register")
+        write("* " + "-" * 77)
+        write("* Written by scripts/settle_deck.py --differential. Edit the script, not")
+        write("* this file.")
+    else:
+        write("embvga settle bench")
+        write("* " + "-" * 77)
+        write("* settle.sp    gain settling after code changes through the register")
+        write("* " + "-" * 77)
+        write("* Written by scripts/settle_deck.py. Edit the script, not this file.")
     write("*")
     write("* The static level of every code is read first, at a DC input of each sign,")
     write("* then each change is read over the 100 ns before 1 us and compared with the")
@@ -163,14 +181,18 @@ def deck():
     write("* that offset cancels. The static levels also give the gain steps through the")
     write("* register, which a crossed select wire would break. No static read starts")
     write("* earlier than 1 us after its load, so none is less settled than a change read.")
+    if differential:
+        write("* Every level is v(outp) - v(outn), and the sources give 50 mV")
+        write("* differential of each sign about vcm.")
     write("")
-    for name in ("vga_channel", "embvga"):
+    blocks = ("vga_diff_core", "vga_diff_channel", "embvga_diff") if differential else ("vga_channel", "embvga")
+    for name in blocks:
         write(f'.include "spice/{name}.spice"')
     write('.include "build/gain_reg/gain_reg.spice"')
-    write('.include "benches/fixture/wiring.sp"')
+    write(f'.include "benches/fixture/{"diff_wiring" if differential else "wiring"}.sp"')
     write("")
     write("vdd   vdd   0     {vdd}")
-    write('.include "benches/fixture/references.sp"')
+    write(f'.include "benches/fixture/{"diff_references" if differential else "references"}.sp"')
     write("")
     write("* clock, 5 MHz")
     write(f"vclk  clks  0     pulse(0 {{vdd}} {ns(FIRST_EDGE - RAMP / 2)} 1n 1n 99n 200n)")
@@ -185,29 +207,55 @@ def deck():
         write(f"vc{bit}   c{bit}s   0     {code[bit].text('{vdd}')}")
         write(f"rc{bit}   c{bit}s   code{bit} 100")
     write("")
-    write("* DC input of each sign, 50 ohm source")
-    write(f"vsrc  src   0     {source.text('')}")
-    write("rsrc  src   in    50")
-    write("")
-    write("xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga")
-    write("xwire in out vcm " + " ".join(f"xdut.xchan.{net}" for net in WIRED) + " 0 vga_channel_wiring")
+    if differential:
+        write("* DC input of each sign, each pin from its own 50 ohm in antiphase")
+        write(f"vsrcp srcp  0     {source.scaled(0.5).text('')}")
+        write("rsrcp srcp  inp   50")
+        write(f"vsrcn srcn  0     {source.scaled(-0.5).text('')}")
+        write("rsrcn srcn  inn   50")
+        write("")
+        write("xdut  inp inn outp outn vcm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga_diff")
+        nets = [f"xdut.xchan.{net}" for net in DIFF_WIRED]
+        write("xwire inp inn outp outn vcm " + " ".join(nets[:4]))
+        write("+     " + " ".join(nets[4:]) + " 0 vga_diff_channel_wiring")
+    else:
+        write("* DC input of each sign, 50 ohm source")
+        write(f"vsrc  src   0     {source.text('')}")
+        write("rsrc  src   in    50")
+        write("")
+        write("xdut  in out vcm vocm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga")
+        write("xwire in out vcm " + " ".join(f"xdut.xchan.{net}" for net in WIRED) + " 0 vga_channel_wiring")
     write("")
     write(".control")
     write("set num_threads=1")
-    write("* The kit's flip-flops missed clock edges under trap, so gear is used. Gear")
-    write("* with the default truncation tolerance read every figure the same to seven")
-    write("* digits as with trtol=1 at each corner, in two thirds of the iterations, and")
-    write("* KLU cut the transient time by about a quarter with the same figures.")
+    if differential:
+        write("* The kit's flip-flops missed clock edges under trap, so gear is used. Gear")
+        write("* with the default truncation tolerance, KLU and a 4 ns step limit are the")
+        write("* single-ended settle bench's, where each left every figure the same to")
+        write("* seven digits and cut the register's transient time.")
+    else:
+        write("* The kit's flip-flops missed clock edges under trap, so gear is used. Gear")
+        write("* with the default truncation tolerance read every figure the same to seven")
+        write("* digits as with trtol=1 at each corner, in two thirds of the iterations, and")
+        write("* KLU cut the transient time by about a quarter with the same figures.")
     write("option method=gear klu")
-    write("* A 2 ns step limit gave every level the same to seven digits as 1 ns at tt")
-    write("* and ff_hot, and 4 ns the same as 2 ns at tt, ss_cold and ff_hot, with the")
-    write("* extracted core.")
-    write("save v(out)")
+    if differential:
+        write("save v(outp) v(outn)")
+    else:
+        write("* A 2 ns step limit gave every level the same to seven digits as 1 ns at tt")
+        write("* and ff_hot, and 4 ns the same as 2 ns at tt, ss_cold and ff_hot, with the")
+        write("* extracted core.")
+        write("save v(out)")
     write(f"tran 4n {ns(stop)} 0 4n")
     write("")
     write("* static and change levels")
+    level = "output"
+    if differential:
+        write("let output = v(outp) - v(outn)")
+    else:
+        level = "v(out)"
     for name, start, end in measures:
-        write(f"meas tran {name} avg v(out) from={ns(start)} to={ns(end)}")
+        write(f"meas tran {name} avg {level} from={ns(start)} to={ns(end)}")
     write("")
     write("* gain steps through the register")
     write("let previous = plus0 - minus0")
@@ -230,4 +278,7 @@ def deck():
 
 
 if __name__ == "__main__":
-    print(deck(), end="")
+    parser = argparse.ArgumentParser(description="Writes the settle bench deck to standard output.")
+    parser.add_argument("--differential", action="store_true",
+                        help="the deck of the differential channel, embvga_diff")
+    print(deck(parser.parse_args().differential), end="")
