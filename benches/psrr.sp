@@ -25,6 +25,7 @@ let high = @vdd[dc]
 foreach code 10 0
   if $code = 0
     alter vsel10 dc = 0
+    alter @vsel10[acmag] = 0
     alter vsel0 dc = $&high
   end
 
