@@ -123,19 +123,24 @@ doc/vga_%_layout.png: $(BUILD)/gds/vga_%.gds layout/picture.py
 # ---------------------------------------------------------------------------
 
 CONFIG      := signoff/embvga.toml
+DIFF_CONFIG := signoff/embvga_diff.toml
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS        ?= 4
 TYPICAL_DIR := $(BUILD)/typical
 
-# every bench of $(CONFIG), settle first because it runs longest
-TYPICAL_BENCHES := settle model flow channel startup gain thd stability noise \
-                   ac offset bias logic
+# every bench of $(CONFIG) and of $(DIFF_CONFIG), settle first because it
+# runs longest
+TYPICAL_BENCHES      := settle model flow channel startup gain thd stability noise \
+                        ac offset bias logic
+DIFF_TYPICAL_BENCHES := settle gain noise thd ac stability startup psrr offset
 
 # measurement tests, then every check of every sign-off configuration
-# The drawn blocks' configurations run beside the channel's, two cores each,
-# while its long benches hold the rest, and their logs are printed after it.
+# The differential channel's configuration and the drawn blocks' run beside
+# the single-ended channel's, DIFF_JOBS and two cores each, while its long
+# benches hold the rest, and their logs are printed after its verdict.
 # Every configuration runs whole even when another fails, so that CI prints
 # every verdict, and one that fails or leaves no exit status fails the test.
+DIFF_JOBS    ?= 3
 SIDE_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 TEST_DIR     := $(BUILD)/test
 
@@ -144,8 +149,9 @@ test: rtl layout netlists
 	@rm -rf $(TEST_DIR); mkdir -p $(TEST_DIR)
 	@status=0; \
 	for config in $(SIDE_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config -j 2 > $(TEST_DIR)/$$name.log 2>&1; echo $$? > $(TEST_DIR)/$$name.rc ) & \
+	  name=$$(basename $$config .toml); jobs=2; \
+	  if [ $$config = $(DIFF_CONFIG) ]; then jobs=$(DIFF_JOBS); fi; \
+	  ( signoff run $$config -j $$jobs > $(TEST_DIR)/$$name.log 2>&1; echo $$? > $(TEST_DIR)/$$name.rc ) & \
 	done; \
 	signoff run $(CONFIG) || status=1; \
 	wait; \
@@ -159,11 +165,11 @@ test: rtl layout netlists
 
 check: test
 
-# each bench of the channel once at the typical corner, without mismatch
-# samples, JOBS at a time
+# each bench of both channels once at the typical corner, without mismatch
+# samples, JOBS at a time from one pool, with a table for each channel
 typical: rtl netlists
-	@$(PYTHON) scripts/typical.py $(CONFIG) --jobs $(JOBS) --out $(TYPICAL_DIR) \
-	  $(TYPICAL_BENCHES)
+	@$(PYTHON) scripts/typical.py --jobs $(JOBS) --out $(TYPICAL_DIR) \
+	  $(CONFIG) $(TYPICAL_BENCHES) $(DIFF_CONFIG) $(DIFF_TYPICAL_BENCHES)
 
 # ---------------------------------------------------------------------------
 # Housekeeping
@@ -190,6 +196,7 @@ flow:
 
 CROSSINGS     := ff_cold_reshigh ff_hot_lowvdd ss_hot_reslow
 CROSSINGS_DIR := $(BUILD)/crossings
+DIFF_CROSSINGS := benches/blocks/diff.toml
 CROSSINGS_RUN := benches/crossings.toml:gain benches/crossings.toml:noise \
                  benches/crossings.toml:thd benches/crossings.toml:ac \
                  benches/crossings.toml:stability benches/crossings.toml:startup \
@@ -198,22 +205,27 @@ CROSSINGS_RUN := benches/crossings.toml:gain benches/crossings.toml:noise \
                  benches/blocks/tapstring.toml:tapstring_dc \
                  benches/blocks/core.toml:bias_ramp \
                  benches/blocks/core.toml:rprobe \
-                 benches/blocks/register.toml:register_tran
+                 benches/blocks/register.toml:register_tran \
+                 $(DIFF_CROSSINGS):gain $(DIFF_CROSSINGS):noise $(DIFF_CROSSINGS):thd \
+                 $(DIFF_CROSSINGS):ac $(DIFF_CROSSINGS):stability $(DIFF_CROSSINGS):startup \
+                 $(DIFF_CROSSINGS):diff_op
 CROSSINGS_SAMPLED := gain
 
 # each bench once at each crossing, three at a time, not part of CI
+# A run's folder and log are named by its configuration, bench and crossing,
+# since both channels have benches of the same name.
 crossings: rtl netlists
 	@mkdir -p $(CROSSINGS_DIR)
 	@for run in $(CROSSINGS_RUN); do for corner in $(CROSSINGS); do \
-	  bench=$${run##*:}; samples=; \
+	  config=$${run%%:*}; bench=$${run##*:}; samples=; \
 	  case " $(CROSSINGS_SAMPLED) " in *" $$bench "*) samples=" --samples 0";; esac; \
-	  echo "$${run%%:*} $$bench $$corner$$samples"; \
+	  echo "$$config $$bench $$corner $$(basename $$config .toml)-$$bench-$$corner$$samples"; \
 	done; done > $(CROSSINGS_DIR)/runs
-	@rm -f $(CROSSINGS_DIR)/failed; status=0; xargs -P 3 -L 1 sh -c 'rm -rf $(CROSSINGS_DIR)/$$1-$$2; \
-	  signoff sim $$0 $$1 -j 1 --corner $$2 $$3 $$4 --out $(CROSSINGS_DIR)/$$1-$$2 \
-	  > $(CROSSINGS_DIR)/$$1-$$2.log 2>&1 || echo "$$1 $$2: a row missed or the run failed" >> $(CROSSINGS_DIR)/failed' \
+	@rm -f $(CROSSINGS_DIR)/failed; status=0; xargs -P 3 -L 1 sh -c 'rm -rf $(CROSSINGS_DIR)/$$3; \
+	  signoff sim $$0 $$1 -j 1 --corner $$2 $$4 $$5 --out $(CROSSINGS_DIR)/$$3 \
+	  > $(CROSSINGS_DIR)/$$3.log 2>&1 || echo "$$3: a row missed or the run failed" >> $(CROSSINGS_DIR)/failed' \
 	  < $(CROSSINGS_DIR)/runs || status=1; \
-	while read config bench corner rest; do cat $(CROSSINGS_DIR)/$$bench-$$corner.log; done < $(CROSSINGS_DIR)/runs; \
+	while read config bench corner name rest; do cat $(CROSSINGS_DIR)/$$name.log; done < $(CROSSINGS_DIR)/runs; \
 	if [ -s $(CROSSINGS_DIR)/failed ]; then cat $(CROSSINGS_DIR)/failed; status=1; fi; \
 	exit $$status
 

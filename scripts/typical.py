@@ -2,11 +2,13 @@
 # -----------------------------------------------------------------------------
 # typical.py    channel benches side by side at tt
 # -----------------------------------------------------------------------------
-"""Runs the benches of one configuration at tt, a few at a time.
+"""Runs the benches of one or more configurations at tt, a few at a time.
 
-Usage: python3 scripts/typical.py CONFIG --out DIR [--jobs N] BENCH...
+Usage: python3 scripts/typical.py --out DIR [--jobs N] CONFIG BENCH... [CONFIG BENCH...]
 
-The results table is copied row by row from the spec/table.md that signoff
+Each configuration (a .toml path) is followed by its benches, and every bench
+of every configuration shares one pool of jobs. One results table is printed
+for each configuration, copied row by row from the spec/table.md that signoff
 leaves in each run folder, so every figure and status in it is signoff's.
 """
 
@@ -67,6 +69,7 @@ def clock(seconds):
 
 class Run:
     def __init__(self, config, bench, out):
+        self.config = config
         self.bench = bench
         self.folder = out / bench
         self.log = out / f"{bench}.log"
@@ -188,44 +191,79 @@ def write_table(table, path):
     path.write_text("\n".join(lines) + "\n")
 
 
+def groups(items):
+    """Configurations and their benches from CONFIG BENCH... [CONFIG BENCH...]."""
+    result = []
+    for item in items:
+        if item.endswith(".toml"):
+            result.append((item, []))
+        elif not result:
+            raise ValueError(f"bench {item} comes before any configuration")
+        else:
+            result[-1][1].append(item)
+    if not result:
+        raise ValueError("no configuration given")
+    for config, benches in result:
+        if not benches:
+            raise ValueError(f"{config} has no bench listed")
+    names = [Path(config).stem for config, _ in result]
+    if len(set(names)) != len(names):
+        raise ValueError("a configuration is listed twice")
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("config")
-    parser.add_argument("benches", nargs="+", metavar="BENCH")
+    parser.add_argument("items", nargs="+", metavar="CONFIG BENCH...")
     parser.add_argument("--out", required=True, type=Path)
     parser.add_argument("--jobs", type=int, default=4)
     args = parser.parse_args()
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    try:
+        configs = groups(args.items)
+    except ValueError as error:
+        parser.error(str(error))
 
-    # bench list against the configuration
-    errors = check_list(args.config, args.benches)
+    # bench lists against the configurations
+    errors = []
+    for config, benches in configs:
+        errors += check_list(config, benches)
     if errors:
         for error in errors:
             print(f"typical: {error}", file=sys.stderr)
         return 2
 
-    # benches in the order given
-    args.out.mkdir(parents=True, exist_ok=True)
-    runs = [Run(args.config, bench, args.out) for bench in args.benches]
-    print(f"{len(runs)} benches of {args.config} at {CORNER}, no mismatch samples, "
-          f"{args.jobs} at a time, in {args.out}/", flush=True)
+    # benches in the order given, one folder a configuration when there are
+    # several
+    runs = []
+    for config, benches in configs:
+        out = args.out / Path(config).stem if len(configs) > 1 else args.out
+        out.mkdir(parents=True, exist_ok=True)
+        runs += [Run(config, bench, out) for bench in benches]
+        print(f"{len(benches)} benches of {config} at {CORNER}, no mismatch samples, "
+              f"in {out}/", flush=True)
+    print(f"{args.jobs} at a time", flush=True)
     seconds = run_all(runs, args.jobs)
 
-    # table from signoff's own
-    table, problems = results(runs)
-    write_table(table, args.out / "table.md")
-    print()
-    print_table(table)
+    # tables from signoff's own
+    problems = {}
+    for config, _ in configs:
+        own = [run for run in runs if run.config == config]
+        table, found = results(own)
+        problems.update(found)
+        write_table(table, own[0].log.parent / "table.md")
+        print(f"\n{config}\n")
+        print_table(table)
     print()
     print(f"wall time {clock(seconds).strip()}")
     for run, problem in problems.items():
-        print(f"\n{run.bench}: {', '.join(problem)}; last lines of {run.log}:")
+        print(f"\n{run.config} {run.bench}: {', '.join(problem)}; last lines of {run.log}:")
         lines = run.log.read_text(errors="replace").splitlines()
         for line in lines[-LOG_TAIL:]:
             print(f"    {line}")
     if problems:
-        failed = " ".join(run.bench for run in problems)
+        failed = " ".join(f"{Path(run.config).stem}:{run.bench}" for run in problems)
         print(f"\ntypical: failed or missed a row: {failed}")
         return 1
     print("\ntypical: every run ended with exit 0")
