@@ -197,7 +197,7 @@ flow:
 CROSSINGS     := ff_cold_reshigh ff_hot_lowvdd ss_hot_reslow
 CROSSINGS_DIR := $(BUILD)/crossings
 DIFF_CROSSINGS := benches/blocks/diff.toml
-CROSSINGS_RUN := benches/crossings.toml:gain benches/crossings.toml:noise \
+SE_CROSSINGS_RUN := benches/crossings.toml:gain benches/crossings.toml:noise \
                  benches/crossings.toml:thd benches/crossings.toml:ac \
                  benches/crossings.toml:stability benches/crossings.toml:startup \
                  benches/crossings.toml:channel \
@@ -205,10 +205,12 @@ CROSSINGS_RUN := benches/crossings.toml:gain benches/crossings.toml:noise \
                  benches/blocks/tapstring.toml:tapstring_dc \
                  benches/blocks/core.toml:bias_ramp \
                  benches/blocks/core.toml:rprobe \
-                 benches/blocks/register.toml:register_tran \
-                 $(DIFF_CROSSINGS):gain $(DIFF_CROSSINGS):noise $(DIFF_CROSSINGS):thd \
+                 benches/blocks/register.toml:register_tran
+DIFF_CROSSINGS_RUN := $(DIFF_CROSSINGS):gain $(DIFF_CROSSINGS):noise $(DIFF_CROSSINGS):thd \
                  $(DIFF_CROSSINGS):ac $(DIFF_CROSSINGS):stability $(DIFF_CROSSINGS):startup \
-                 $(DIFF_CROSSINGS):diff_op
+                 $(DIFF_CROSSINGS):diff_op $(DIFF_CROSSINGS):diff_openloop $(DIFF_CROSSINGS):diff_cm
+# both channels; make crossings CROSSINGS_RUN='$$(DIFF_CROSSINGS_RUN)' runs one
+CROSSINGS_RUN ?= $(SE_CROSSINGS_RUN) $(DIFF_CROSSINGS_RUN)
 CROSSINGS_SAMPLED := gain
 
 # each bench once at each crossing, three at a time, not part of CI

@@ -259,3 +259,51 @@ third (DR9 of the plan's review).
        before and after the move (signoff sim, no mismatch samples, commits
        17e468c and 009a2b7): of 298 printed figures all read the same but
        the offset bench's drift, 1.98e-8 against 2.01e-8 mV.
+
+4 Findings on the differential channel
+======================================
+
+The review of the plan for the differential channel found the two cases
+below before its design. The channel netlist follows DR9 as well: it holds
+only blocks and kit devices, and its wire estimates stand in
+benches/fixture/diff_wiring.sp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR7
+     - ss_cold. With the error amplifier setting the whole first-stage load,
+       the CM loop (feedback factor 1) crosses near 57 MHz, past the output
+       pole and the error amplifier's own pole, for about -55 deg of margin.
+     - Blocks the CM loop's phase margin
+     - The CMFB steers about a tenth of the first-stage load (xlc1, xlc2).
+       The first-stage loads hold their own common mode through averaging
+       resistors, so the CMFB reaches the outputs through a flat gain, and
+       the error amplifier is a five-transistor OTA whose 2.5 pF output node
+       is the CM loop's dominant pole. Its crossover is 0.85 to 1.29 MHz,
+       with the -135 deg point at least 3.56 times higher.
+     - Rows cm_phase_margin and stage1_cm_phase_margin of
+       signoff/embvga_diff.toml, both loops broken in probe copies typed by
+       scripts/diff_stability_deck.py, and startup_cm after the 10 us ramp,
+       at every corner: 76.0 deg (CMFB loop, ss_cold), 85.9 deg (first
+       stage, ff_hot) and 1.31 mV (ff_hot), schematic (design_notes.md,
+       section 15.2). At the crossings 74.2 deg at least (section 15.3).
+   * - DR8
+     - The noise gain 1 + R G falls to about 8 at code 0 with resistors low
+       and hot, where the shared bias makes GBW highest, so a loop
+       compensated for a noise gain of 10 keeps only 49 to 52 deg.
+     - Risks the differential phase margin
+     - The op-amp's GBW is 160 MHz at ss_cold (diff_openloop), and its
+       margin is read at code 0 at ff_hot and at the hot crossings. Cf
+       across R holds the feedback factor near its low-frequency value
+       against the virtual grounds' capacitance.
+     - Row phase_margin at every code and corner: 81.0 deg at least
+       (ff_hot, code 0), schematic. `make crossings` with the differential
+       benches: 80.6 deg at ff_hot_lowvdd and 70.8 deg at ss_hot_reslow,
+       both at code 0 (design_notes.md, section 15.3).

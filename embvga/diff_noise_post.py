@@ -11,7 +11,7 @@ from embvga.waveforms import read_ascii_raw, run_post
 BLOCKS = (
     ("quad", r"xcore\.xquad\.xm[a-d]\d+$"),
     ("r", r"xcore\.xquad\.xr[ab]\d+$"),
-    ("cmfb", r"xcore\.xamp\.x(?:rs\d+|es|er|etail|mr|mc|rcz)$"),
+    ("cmfb", r"xcore\.xamp\.x(?:rs\d+|es|er|etail|mr|mc)$"),
     ("opamp", r"xcore\.xamp\."),
     ("core", r"xcore\."),
     ("taps", r"xtaps\."),

@@ -167,18 +167,7 @@ dowhile code < 11
   let vi = ({$voltage_run}.i(vip) - {$voltage_run}.i(vin)) / 2
   let iv = (v(pxp) - v(pxn)) / 2
   let ii = (i(vip) - i(vin)) / 2
-  let loop_gain = -1/(1-1/(2*(vi*iv-vv*ii)+vv+ii))
-  let magnitude = db(loop_gain)
-  let phase = 180/pi*cph(loop_gain)
-  meas ac crossing when magnitude=0 fall=1
-  meas ac crossing_phase find phase when magnitude=0 fall=1
-  meas ac dc_gain find magnitude at=1k
-  let pm = 180 + crossing_phase
-  let pm = pm - 360*floor((pm + 180)/360)
-  let crossing_mhz = crossing / 1e6
-  echo "pm_deg = $&pm"
-  echo "ugf_mhz = $&crossing_mhz"
-  echo "differential loop code $&code: margin $&pm deg, crossing $&crossing_mhz MHz, loop gain at 1 kHz $&dc_gain dB"
+@MARGIN_DIFFERENTIAL@
 
   * common-mode loops at the ends of the range: the CMFB's through cmc, and
   * the first stage's own through ncm with cmc held, which opens the CMFB
@@ -204,18 +193,7 @@ dowhile code < 11
       let vi = {$voltage_run}.i(vi{$side})
       let iv = v(px{$side})
       let ii = i(vi{$side})
-      let loop_gain = -1/(1-1/(2*(vi*iv-vv*ii)+vv+ii))
-      let magnitude = db(loop_gain)
-      let phase = 180/pi*cph(loop_gain)
-      meas ac crossing when magnitude=0 fall=1
-      meas ac crossing_phase find phase when magnitude=0 fall=1
-      meas ac dc_gain find magnitude at=1k
-      let pm = 180 + crossing_phase
-      let pm = pm - 360*floor((pm + 180)/360)
-      let crossing_mhz = crossing / 1e6
-      echo "{$figure}_pm_deg = $&pm"
-      echo "{$figure}_ugf_mhz = $&crossing_mhz"
-      echo "{$figure} loop code $&code: margin $&pm deg, crossing $&crossing_mhz MHz, loop gain at 1 kHz $&dc_gain dB"
+@MARGIN_COMMON_MODE@
 
       * The CMFB loop's phase passes -135 deg at or below its lowest
       * non-dominant pole, which must stay above three times its crossover.
@@ -231,6 +209,31 @@ dowhile code < 11
   let code = code + 1
 end
 .endc"""
+
+
+def margin(indent, figure, label):
+    """Control lines that read a loop's margin from its Tian products."""
+    lines = [
+        "let loop_gain = -1/(1-1/(2*(vi*iv-vv*ii)+vv+ii))",
+        "let magnitude = db(loop_gain)",
+        "let phase = 180/pi*cph(loop_gain)",
+        "meas ac crossing when magnitude=0 fall=1",
+        "meas ac crossing_phase find phase when magnitude=0 fall=1",
+        "meas ac dc_gain find magnitude at=1k",
+        "let pm = 180 + crossing_phase",
+        "let pm = pm - 360*floor((pm + 180)/360)",
+        "let crossing_mhz = crossing / 1e6",
+        f'echo "{figure}pm_deg = $&pm"',
+        f'echo "{figure}ugf_mhz = $&crossing_mhz"',
+        f'echo "{label} loop code $&code: margin $&pm deg, crossing $&crossing_mhz MHz, '
+        'loop gain at 1 kHz $&dc_gain dB"',
+    ]
+    return "\n".join(" " * indent + line for line in lines)
+
+
+CONTROL = CONTROL.replace(
+    "@MARGIN_DIFFERENTIAL@", margin(2, "", "differential")).replace(
+    "@MARGIN_COMMON_MODE@", margin(6, "{$figure}_", "{$figure}"))
 
 
 if __name__ == "__main__":

@@ -158,7 +158,105 @@ the core's gates swapped (167 to 174 deg), the core's reference tied to vcm
 layout (LVS). Figures at the crossings are in doc/design_notes.md, sections
 10 and 14.4.
 
-## 3 Use
+## 3 Differential channel
+
+The differential channel, embvga_diff, carries the baseband as a pair (inp,
+inn to outp, outn), as the mixer of a zero-IF receiver delivers it, so that
+even-order products and supply ripple cancel and the swing doubles for the
+same supply. It reuses the tap string, the bias and the gain register of the
+single-ended channel unchanged. The gain cell is the two-transistor
+multiplier made fully differential, in the cross-coupled form of Z. Czarnul,
+"Novel MOS resistive circuit for synthesis of fully integrated
+continuous-time filters": four matched nfet_01v8_lvt devices, Ma to Md,
+whose drains take the inputs and whose sources sit at the two virtual
+grounds xa and xb of one fully differential transimpedance amplifier. Ma and
+Md sit at vgc = vg_lo + Vc and Mb and Mc at vg2 = vg_lo, so the difference
+of the currents into xa and xb is K' Vc (vinp - vinn) with the square terms,
+Vt and the gate level cancelled, and
+
+    vout_p - vout_n = R K' Vc (vin_p - vin_n)
+
+The op-amp holds its output common mode at vcm (0.50 V), the input's, so no
+DC current flows through R and the quad into the input pins. One op-amp
+replaces the four of the single-ended channel.
+
+```
+                                              clk strobe code[3:0] rst_n
+                                                       |
+                                    sel[10:0]  [gain_reg, synthesised]
+ +== vga_diff_channel ================================|=============+
+ |  vg_hi 1.50 V                                      |             |
+ |  [tap string + TGs, drawn] <-----------------------+             |
+ |    | vgc = VG+Vc     | vg2 = VG 1.25 V                           |
+ |  +=|=================|== vga_diff_core ===========================+
+ inp --+-- Ma (vgc) --+------------ xa --[ vga_fdopamp ]------------- outp
+(50R)  +-- Mb (vg2) --|--+               R, Cf each side  ----------- outn
+ inn --+-- Mc (vg2) --+  |               CMFB to vcm      (2 pF || 10 k each)
+(50R)  +-- Md (vgc) -----+-- xb                                     |
+ |  +==============================================================+ |
+ |  [bias, drawn: constant-gm + start-up] --> ib to vga_fdopamp      |
+ +==================================================================+
+```
+
+| block | file |
+|---|---|
+| fully differential op-amp with CMFB | spice/vga_fdopamp.spice |
+| triode quad with R and Cf | spice/vga_quad.spice |
+| differential core (quad and op-amp) | spice/vga_diff_core.spice |
+| analog differential channel | spice/vga_diff_channel.spice |
+| top with the register | spice/embvga_diff.spice |
+
+The pins are those of the single-ended top, with in, out and vocm replaced
+as listed below.
+
+| pin | type | level |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 V |
+| inp, inn | analog input | common mode 0.50 V, each from 50 ohm |
+| outp, outn | analog output | common mode vcm, each into 2 pF in parallel with 10 kohm |
+| vcm | reference | 0.50 V, input common mode and CMFB reference, no DC current |
+| vg_lo, vg_hi | reference | 1.25 V and 1.50 V |
+| clk, rst_n, strobe, code[3:0] | digital input | as for the single-ended top |
+
+The figures below come from the `signoff run signoff/embvga_diff.toml` of
+RUNNAME. That run simulated the quad and the op-amp as schematics with
+estimated wiring, the tap string and the bias as extracted from their
+layouts, and the register synthesised to sky130_fd_sc_hd cells, over the
+same four corners as the single-ended channel. Every row is the project's
+own and takes the specification's limit, read differentially at the pins.
+The worst value over the corners is given, with its corner.
+
+| row | limit | worst | where | source | status |
+|---|---|---|---|---|---|
+| gain step, 30 samples at each corner | 1.6 to 2.4 dB | 1.870 dB (highest 2.033 dB) | ff_hot, sample 11 | schematic | met |
+| full-scale gain | 11 to 13 dB at tt | 11.49 dB | tt | schematic | met |
+| input noise at 1 MHz, typical | 30 nV/rtHz | 23.5 nV/rtHz | tt | schematic | met |
+| input noise at 1 MHz | 35 nV/rtHz | 31.3 nV/rtHz | ff_hot | schematic | met |
+| THD, 100 mV peak differential at the pins, 1 MHz | 1 % | 0.43 % | ss_cold | schematic | met |
+| phase of the gain at 1 MHz | -45 to 45 deg | -7.6 deg | ss_cold | schematic | met |
+| -3 dB bandwidth | 5 MHz | 8.27 MHz | ss_cold | schematic | met |
+| settling 1 us after a code change, through the register | 0.1 dB | 1.2e-6 dB | ss_hot | schematic | met |
+| static steps through the register | 1.6 to 2.4 dB | 1.812 dB (highest 1.983 dB) | ss_cold | schematic | met |
+| phase margin, differential loop, every code | 55 deg | 81.0 deg | ff_hot, code 0 | schematic, probe copy | met |
+| phase margin, CMFB loop | 55 deg | 76.0 deg | ss_cold | schematic, probe copy | met |
+| phase margin, first-stage common-mode loop | 55 deg | 85.9 deg | ff_hot | schematic, probe copy | met |
+| start-up time, 10 us ramp | 20 us | 9.49 us | ss_cold | schematic | met |
+| bias current after start-up | 5 uA | 6.49 uA | ss_cold | schematic | met |
+| output common mode less vcm after start-up | -20 to 20 mV | 1.31 mV | ff_hot | schematic | met |
+| power, register excluded | 8 mW at tt | 2.19 mW | tt | schematic | met |
+| supply rejection at 1 MHz, codes 0 and 10, 30 samples at tt | 40 dB | 44.9 dB | sample 22 | schematic | met |
+| supply to output common mode at 1 MHz | 0 dB | -22.8 dB | ss_cold | schematic | met |
+| output offset, 3 sigma, 30 samples at tt (stretch) | 50 mV | 48.6 mV | tt | schematic | met |
+
+Full-scale gain spreads with mobility from 7.14 dB at ff_hot to 15.89 dB at
+ss_cold (same run, gain bench, first mismatch sample of each corner), and
+power from 1.22 mW at ss_cold to 3.68 mW at ff_hot. The planted fault
+diff_quad_cross (Mb's gates on g1, the net of Md) was caught by the
+full-scale row. Figures at the crossings are in doc/design_notes.md,
+section 15.3. The core is not drawn yet, so no figure of this channel comes
+from an extracted core, and the datasheet does not list the channel yet.
+
+## 4 Use
 
 The project needs the `signoff` command, the project's tested sign-off tool,
 with ngspice, Yosys, Icarus Verilog, Magic, Netgen and KLayout on the PATH and
@@ -167,9 +265,9 @@ the SKY130 PDK under PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is s
 lists every row not yet met and every part not yet built. The list is empty
 now, since every row, part and planted fault of the specification is built.
 
-Every bench of the channel side by side at the typical corner, without the
-mismatch samples, ending with a table of rows, limits, figures and sources
-(JOBS=4 runs at a time by default):
+Every bench of both channels side by side at the typical corner, without
+the mismatch samples, ending with a table of rows, limits, figures and
+sources for each channel (JOBS=4 runs at a time by default):
 
     make typical
 
@@ -187,16 +285,19 @@ and the netlists from source:
 
 `make test` runs the measurement tests with pytest, then every configuration
 in signoff/ whole: signoff/embvga.toml (every row of the channel, on the
-extracted blocks), signoff/vga_core.toml (DRC, LVS, extraction and the
+extracted blocks), signoff/embvga_diff.toml (every row of the differential
+channel), signoff/vga_core.toml (DRC, LVS, extraction and the
 core's own row), signoff/vga_tap_string.toml (the string's steps),
 signoff/vga_bias.toml (the bias block's start-up) and
 signoff/vga_channel.toml (DRC and LVS of the assembled channel and its
-bandwidth). The drawn blocks' configurations run beside the channel's, and
-their logs follow its verdict. The Python measurements and the model need numpy and scipy in
+bandwidth). The differential channel's and the drawn blocks' configurations
+run beside the single-ended channel's, and their logs follow its verdict. The Python measurements and the model need numpy and scipy in
 the python3 on the PATH, and the layout scripts the klayout module. CI
 installs numpy, scipy, pytest and klayout in a virtual environment.
 
-Each channel bench once at the three crossings of the corners, outside CI:
+Each channel bench of both channels once at the three crossings of the
+corners, outside CI (`CROSSINGS_RUN='$(DIFF_CROSSINGS_RUN)'` runs the
+differential channel's alone):
 
     make crossings
 
@@ -212,17 +313,17 @@ also at the crossings) and print their tables:
 `make delta` breaks the first gain step's mismatch into its terms with the
 model, from the blocks alone over 30 samples at each corner.
 
-## 4 Layout of the project
+## 5 Layout of the project
 
 | folder | contents |
 |---|---|
 | spice/ | the circuits |
 | layout/ | klayout.db scripts of the drawn blocks, the assembled channel and their pictures |
 | rtl/, tb/ | the gain register and its self-checking testbench |
-| benches/ | ngspice decks of every bench, and benches/blocks/ for block design |
+| benches/ | ngspice decks of every bench, benches/diff/ for the differential channel, and benches/blocks/ for block design |
 | embvga/ | the model and its command bench, and the measurements run after the benches (THD, gain, noise shares, intercept) |
 | scripts/ | synthesis, netlist writer, the settle and stability deck generators, the typical runner and the datasheet's tables and plots |
 | flow/ | the register's OpenROAD flow on sky130hd |
-| signoff/ | the sign-off configurations of the channel and of each drawn block, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of both channels and of each drawn block, the locked limits and the pending list |
 | tests/ | measurement tests, planted faults |
 | doc/ | datasheet, design review, design notes, and the pictures of the core and the channel (make picture), the gain sweep (make sweep) and the noise figure (make nf) |

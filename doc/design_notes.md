@@ -904,3 +904,168 @@ beside the channel on its inner nets. Every bench at tt before and after the
 move (`signoff sim`, no mismatch samples, commits 17e468c and 009a2b7) read
 298 figures, all the same but the offset bench's drift (1.98e-8 against
 2.01e-8 mV, both numerical noise).
+
+## 15 Differential channel
+
+The differential channel (spice/vga_diff_channel.spice, top
+spice/embvga_diff.spice) places the cross-coupled quad Ma to Md
+(spice/vga_quad.spice, eight fingers of 6.25/5 a device, R of 5.83 kohm and
+Cf on each side) around one fully differential op-amp
+(spice/vga_fdopamp.spice), with the tap string, the bias and the register of
+the single-ended channel unchanged. The op-amp is a two-stage Miller
+amplifier: a pfet_01v8_lvt pair of 600/1 a side with its bodies on the tail
+(500 uA), NMOS first-stage loads, NMOS common-source outputs with 300 uA
+PMOS sources, and 1.8 pF Miller capacitors with 1 kohm. The common mode is
+held by two loops. The first-stage loads take their gates from the mean of
+n1n and n1p through 2 x 24 kohm a side, so the first stage holds its own
+common mode one Vgs above vss. The CMFB senses the outputs through two
+48.5 kohm res_high_po strings with 0.5 pF across each, compares the mean
+with vcm in a five-transistor OTA (pair 50/5, 2 uA tail), and steers about
+a tenth of the first-stage load current (xlc1 and xlc2). Its output node
+cmc carries 2.5 pF and is the CM loop's only dominant pole. The tap string
+and the bias are simulated extracted from their layouts, as in the
+single-ended benches, and the quad and the op-amp as schematics with the
+wiring estimates of benches/fixture/diff_wiring.sp.
+
+### 15.1 Design failures
+
+**A proportional CMFB left 34 mV of output common-mode error.** The first
+cut's error amplifier was a PMOS pair into two NMOS diodes, mirrored into
+the CMFB loads. The current that the fixed loads leave over must then come
+from an imbalance of the error amplifier, so the error is that current over
+the amplifier's transconductance, 34 mV at tt (diff_op, tt). Raising the
+transconductance raises the CM crossover by the same factor. The error
+amplifier became a five-transistor OTA, whose output resistance gives the
+loop integral action: 0.64 mV.
+
+**The CM loop then had two integrators.** With a series R and C on cmc for
+the zero, the CMFB reached the outputs through the Miller integrator as well
+as through the OTA, and the CM margin read 23, 26 and 18.5 deg at tt, ss_hot
+and ff_hot, crossing at 6 to 13 MHz, with the zero near 5 MHz and poles near
+13 MHz (cmc) and 16 MHz (the mirror) (stability, first cut). The first-stage
+loads now hold their own common mode through the averaging resistors, so the
+CMFB reaches the outputs through a flat gain, and cmc carries a capacitor
+alone: 76 deg with the crossover near 1.2 MHz.
+
+**The first cut latched at ss_cold.** The outputs rested at 1.06 V with a
+CM error of 565 mV (diff_op, ss_cold), because the tail had only 0.41 V left
+with the pair's bodies on vdd (Vsg 0.71 V), and the fixed loads took the
+whole pair current. The pair's bodies now sit on the tail, and the loads
+follow the first stage's common mode.
+
+**The differential loop gain was 16 to 19 dB at low frequency.** The pair at
+L = 0.5 and averaging resistors of 2 x 10 kohm loaded the first stage
+(stability, tt, loop gain at 1 kHz). The pair is L = 1 and the resistors
+2 x 24 kohm: 24 to 26 dB.
+
+**Full scale read 10.85 dB against the aim of 11.5 dB** (ac, tt). R went from
+5.4 to 5.83 kohm (11.49 dB), which covers the loop gain's share.
+
+**The output common mode spread with mismatch.** With a 1/2 mirror in the OTA
+it reached -17.8 mV (sigma 4.9 mV) over 30 samples (offset bench, tt). The
+mirror is 1/8, with an overdrive near 0.27 V, so its Vt mismatch reaches cm
+at about half of itself: sigma 1.74 mV.
+
+**The longer mirror lowered the CM loop's second pole.** The frequency where
+the CMFB loop's phase reaches -135 deg fell to 2.74 times the crossover at
+ff_cold_reshigh and 2.91 at tt (stability). cmc went from 1.8 to 2.5 pF,
+which moves the crossover down: 3.56 or more at every corner and crossing.
+
+**The OTA's tail squeezed at ff_hot.** With the taller mirror diode the CM
+error read 17.8 mV at ff_hot and 13.7 mV at ff_hot_lowvdd (diff_op and
+startup). The OTA pair's bodies moved to vdd, which lowers its Vsg: 1.3 mV.
+
+**The stability deck printed a margin of 444 deg** for the first-stage loop,
+because the loop's phase was unwrapped. Every margin is now folded into
+-180 to +180 deg.
+
+The single-ended supply rejection bench (benches/psrr.sp) left the ripple
+on vsel10 after the change to code 0, so the deasserted select carried it in
+both code-0 runs. It is now cleared. The figures at tt read the same before
+and after to the printed digit (psrr_db_c0 19.635 dB, psrr_db_c10
+42.007 dB, `signoff sim benches/datasheet.toml psrr`), so the datasheet's
+section 8 stands.
+
+### 15.2 Rows at the corners
+
+One `signoff run signoff/embvga_diff.toml -j 3` of commit 5f29cab (schematic
+quad and op-amp, extracted tap string and bias) ended SIGNOFF PASS in 6 min
+6 s and 873 CPU seconds, with the planted fault diff_quad_cross caught. The
+worst figures over the four corners are listed below.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| phase_margin, differential loop, every code | 55 deg | 81.0 deg | ff_hot, code 0 |
+| cm_phase_margin, CMFB loop | 55 deg | 76.0 deg | ss_cold |
+| stage1_cm_phase_margin, first-stage CM loop | 55 deg | 85.9 deg | ff_hot |
+| gain_step, 30 samples at each corner | 1.6 to 2.4 dB | 1.870 to 2.033 dB | ff_hot, sample 11 |
+| gain_full_scale | 11 to 13 dB at tt | 11.49 dB | tt |
+| noise_typical | 30 nV/rtHz at tt | 23.5 nV/rtHz | tt |
+| noise | 35 nV/rtHz | 31.3 nV/rtHz | ff_hot |
+| thd | 1 % | 0.43 % | ss_cold |
+| gain_phase | -45 to 45 deg | -7.6 deg | ss_cold |
+| bandwidth | 5 MHz | 8.27 MHz | ss_cold |
+| settling | 0.1 dB | 1.2e-6 dB | ss_hot |
+| settle_step | 1.6 to 2.4 dB | 1.812 dB (highest 1.983) | ss_cold |
+| startup_time | 20 us | 9.49 us | ss_cold |
+| startup_current | 5 uA | 6.49 uA | ss_cold |
+| startup_cm | -20 to 20 mV | 1.31 mV | ff_hot |
+| power | 8 mW at tt | 2.19 mW | tt |
+| psrr, 30 samples at tt | 40 dB | 44.9 dB | sample 22 |
+| psrr_cm | 0 dB | -22.8 dB | ss_cold |
+| offset, 3 sigma of 30 samples at tt (stretch) | 50 mV | 48.6 mV | tt |
+
+Full scale spreads with mobility from 7.14 dB at ff_hot to 15.89 dB at
+ss_cold (9.91 dB at ss_hot, first mismatch sample of each corner). Power is
+1.22, 1.76 and 3.68 mW at ss_cold, ss_hot and ff_hot. The CMFB loop crosses
+at 0.85 to 1.27 MHz, with the -135 deg point 3.84 to 4.28 times higher.
+THD is almost all HD3 (HD2 under 1e-9 %), and at ss_cold the outputs swing
+from 0.170 to 0.787 V.
+
+**Noise is closer to its limit than the plan's budget said.** The op-amp
+gives 19.7 nV/rtHz of the 23.5 at tt and 25.4 of the 31.3 at ff_hot, where
+the budget of the plan allowed 9.5, because the first-stage loads make about
+40 % of the op-amp's output noise (noise bench shares, tt and ff_hot). The
+quad gives 12.4 and the two R 3.6 nV/rtHz at tt. Degenerating the loads or
+more tail current would lower it, and neither was tried.
+
+**The offset stretch row is 1.4 mV inside its limit.** The differential
+output offset is the op-amp's input offset times the noise gain of about 13
+at code 10, sigma 15 mV over the 30 samples.
+
+### 15.3 Crossings
+
+`make crossings CROSSINGS_RUN='$(DIFF_CROSSINGS_RUN)'` ran the differential
+channel's gain (without mismatch samples), noise, thd, ac, stability and
+startup benches and the op-amp's block benches (diff_op, diff_openloop,
+diff_cm) once at each crossing, through benches/blocks/diff.toml on the
+circuits of commit 5f29cab (schematic quad and op-amp, extracted tap string
+and bias), in 1 min 11 s. A row marked "at tt" is specified at typical
+alone, so its crossing figure is recorded and not judged, and the make
+target counts it as missed. Every row that applies at every corner holds at
+the three crossings.
+
+| bench | row and limit | ff_cold_reshigh | ff_hot_lowvdd | ss_hot_reslow |
+|---|---|---|---|---|
+| gain | gain_step, 1.6 to 2.4 dB | 1.890 to 1.989 dB | 1.886 to 1.984 dB | 1.907 to 1.987 dB |
+| gain | gain_full_scale, 11 to 13 dB at tt | 16.13 dB (missed) | 7.17 dB (missed) | 7.51 dB (missed) |
+| noise | noise, 35 nV/rtHz | 18.5 nV/rtHz | 31.7 nV/rtHz | 28.4 nV/rtHz |
+| noise | noise_typical, 30 nV/rtHz at tt | 18.5 nV/rtHz | 31.7 nV/rtHz (missed) | 28.4 nV/rtHz |
+| thd | thd, 1 % | 0.44 % | 0.29 % | 0.21 % |
+| thd | gain_phase, -45 to 45 deg | -8.4 deg | -3.2 deg | -2.6 deg |
+| thd | power, 8 mW at tt | 1.26 mW | 2.77 mW | 2.78 mW |
+| ac | bandwidth, 5 MHz | 7.24 MHz | 25.1 MHz | 32.7 MHz |
+| stability | phase_margin, 55 deg | 94.9 deg | 80.6 deg (code 0) | 70.8 deg (code 0) |
+| stability | cm_phase_margin, 55 deg | 74.2 deg | 77.0 deg | 79.0 deg |
+| stability | stage1_cm_phase_margin, 55 deg | 89.4 deg | 86.0 deg | 86.2 deg |
+| startup | startup_time, 20 us | 9.44 us | 9.28 us | 9.31 us |
+| startup | startup_current, 5 uA | 6.57 uA | 14.6 uA | 14.8 uA |
+| startup | startup_cm, -20 to 20 mV | -0.05 mV | 1.49 mV | 1.27 mV |
+
+The differential loop crosses highest at the hot crossings at code 0 (23.1
+and 29.9 MHz, DR8), where it keeps 80.6 and 70.8 deg. The CMFB loop's
+-135 deg point stays 3.56 times its crossover or more (ff_cold_reshigh).
+The block benches read an open-loop gain of 39.1 to 46.9 dB with a GBW of
+160 to 273 MHz (diff_openloop), and after both outputs are forced past
+either rail the common mode returns within 20 mV in at most 1.27 us with no
+latch (diff_cm).
