@@ -219,7 +219,9 @@ as listed below.
 | clk, rst_n, strobe, code[3:0] | digital input | as for the single-ended top |
 
 The figures below come from the `signoff run signoff/embvga_diff.toml` of
-RUNNAME. That run simulated the quad and the op-amp as schematics with
+one run of .ci/run on a clean clone with nothing beside it and an empty HOME
+(commit 0a45773, 12 min 44 s and 5,117 CPU seconds on 8 cores for both
+channels and every drawn block). That run simulated the quad and the op-amp as schematics with
 estimated wiring, the tap string and the bias as extracted from their
 layouts, and the register synthesised to sky130_fd_sc_hd cells, over the
 same four corners as the single-ended channel. Every row is the project's

@@ -1069,3 +1069,26 @@ The block benches read an open-loop gain of 39.1 to 46.9 dB with a GBW of
 160 to 273 MHz (diff_openloop), and after both outputs are forced past
 either rail the common mode returns within 20 mV in at most 1.27 us with no
 latch (diff_cm).
+
+### 15.4 CPU time with both channels
+
+.ci/run on a clean clone of 0a45773 with ../shared beside it, an empty HOME
+and CI=true ended with exit 0 and SIGNOFF PASS for all six configurations
+(embvga, embvga_diff, vga_core, vga_tap_string, vga_bias, vga_channel), in
+12 min 44 s and 5,117 CPU seconds (5,007.8 user and 109.3 system,
+`/usr/bin/time -v` on 8 cores), against the budget of 30 minutes and 12,000
+CPU seconds. signoff/embvga_diff.toml runs beside the single-ended
+configuration on three cores (DIFF_JOBS), and alone it took 6 min 6 s and
+873 CPU seconds (section 15.2), of which the settle bench through the
+register is about 155 s a corner and the 120 gain samples about 110 s. Its
+figures in the CI run read the same as in that run, row for row. The
+single-ended configuration's figures read as in the run of 8ab4d67
+(README.md, section 2). The whole run took fewer CPU seconds than that run's
+6,888, with the same benches and one configuration more. The cause was not
+looked into; the runs share the machine's cache, so their CPU seconds depend
+on what runs beside them (section 11.1).
+
+`make typical` now runs the benches of both configurations from one pool of
+jobs and prints a table for each. At JOBS=4 it took 5 min 39 s for the 22
+benches at tt, with every run ending with exit 0 and every row met (commit
+0a45773's circuits).
