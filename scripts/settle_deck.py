@@ -157,23 +157,29 @@ def quiet(measures, sources):
                                      f"inside the read from {start} s to {stop} s")
 
 
+# title line, banner description and origin of each deck, by differential
+BANNERS = {
+    False: ("embvga settle bench",
+            "gain settling after code changes through the register",
+            ("* Written by scripts/settle_deck.py. Edit the script, not this file.",)),
+    True: ("embvga_diff settle bench",
+           "differential gain settling through the register",
+           ("* Written by scripts/settle_deck.py --differential. Edit the script, not",
+            "* this file.")),
+}
+
+
 def deck(differential=False):
     strobe, code, reset, source, measures, changes, stop = timeline()
     out = []
     write = out.append
-    if differential:
-        write("embvga_diff settle bench")
-        write("* " + "-" * 77)
-        write("* settle.sp    differential gain settling through the register")
-        write("* " + "-" * 77)
-        write("* Written by scripts/settle_deck.py --differential. Edit the script, not")
-        write("* this file.")
-    else:
-        write("embvga settle bench")
-        write("* " + "-" * 77)
-        write("* settle.sp    gain settling after code changes through the register")
-        write("* " + "-" * 77)
-        write("* Written by scripts/settle_deck.py. Edit the script, not this file.")
+    title, description, written = BANNERS[differential]
+    write(title)
+    write("* " + "-" * 77)
+    write(f"* settle.sp    {description}")
+    write("* " + "-" * 77)
+    for line in written:
+        write(line)
     write("*")
     write("* The static level of every code is read first, at a DC input of each sign,")
     write("* then each change is read over the 100 ns before 1 us and compared with the")
