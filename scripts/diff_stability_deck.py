@@ -18,15 +18,15 @@ CHANNEL = ROOT / "spice" / "vga_diff_channel.spice"
 WIRING = ROOT / "benches" / "fixture" / "diff_wiring.sp"
 
 # Token indexes of the nodes moved to NODE_drive: outp and outn of the
-# op-amp instance, the drains of the error amplifier's output devices, and
-# the averaging resistors' ends at the first-stage loads' gates.
-DIFFERENTIAL_CUT = {"xamp": (3, 4)}
-COMMON_MODE_CUT = {"xes": (1,), "xmc": (1,), "xrm2": (2,), "xrm4": (2,)}
+# op-amp instance, the CMFB cell's output cmc, and the averaging resistors'
+# ends at the first-stage loads' gates.
+DIFFERENTIAL_CUT = {"xamp": (3, 4), "xcmfb": (4,)}
+COMMON_MODE_CUT = {"xrm2": (2,), "xrm4": (2,)}
 PROBES = {"outp_drive": "pxp", "outn_drive": "pxn", "cmc_drive": "pxc", "ncm_drive": "pxm"}
 
 # inner nets that the wiring estimates reach, below the channel instance
 INNER = {"xa": "xcore.xa", "xb": "xcore.xb", "n1n": "xcore.xamp.n1n",
-         "n1p": "xcore.xamp.n1p", "sense": "xcore.xamp.sense"}
+         "n1p": "xcore.xamp.n1p", "sense": "xcore.xcmfb.sense"}
 
 
 def probe_copy(path, cell, name, cuts=None, swap=None):

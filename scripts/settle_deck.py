@@ -30,7 +30,7 @@ CHANGE_GAP = 6           # last load of one change to the first of the next
 STOP_MARGIN = 20e-9
 TIME_TOLERANCE = 1e-12
 WIRED = ("vgc", "vg2", "ao", "an", "dn", "dp")   # channel nets under the wiring estimates
-DIFF_WIRED = ("vgc", "vg2", "xcore.xa", "xcore.xb", "xcore.xamp.n1n", "xcore.xamp.n1p", "xcore.xamp.sense")
+DIFF_WIRED = ("vgc", "vg2", "xcore.xa", "xcore.xb", "xcore.xamp.n1n", "xcore.xamp.n1p", "xcore.xcmfb.sense")
 
 STATIC_CODES = tuple(range(10, -1, -1))
 

@@ -7,6 +7,7 @@ embvga_diff open-loop gain
 * block as in the channel. The symmetric circuit needs no DC loop.
 
 .include "spice/vga_fdopamp.spice"
+.include "spice/vga_cmfb.spice"
 .include "spice/vga_quad.spice"
 .include "spice/vga_bias.spice"
 
@@ -21,7 +22,8 @@ xbias ib1 ib2 ib3 ib4 vdd 0 vga_bias
 vinp  inp   0     dc 0.50 ac 0.5
 vinn  inn   0     dc 0.50 ac 0.5 180
 
-xamp  inp inn outp outn vcm ib1 vdd 0 vga_fdopamp
+xamp  inp inn outp outn cmc pbias ib1 vdd 0 vga_fdopamp
+xcmfb outp outn vcm cmc pbias vdd 0 vga_cmfb
 xquad vgnd vgnd g1 g2 vgnd vgnd outp outn vcm vdd 0 vga_quad
 rloadp outp 0     10k
 cloadp outp 0     2p

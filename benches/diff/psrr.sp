@@ -24,7 +24,7 @@ rsrcn srcn  inn   50
 
 xdut  inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_diff_channel
 xwire inp inn outp outn vcm xdut.vgc xdut.vg2 xdut.xcore.xa xdut.xcore.xb
-+     xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xamp.sense 0 vga_diff_channel_wiring
++     xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xcmfb.sense 0 vga_diff_channel_wiring
 
 .control
 set num_threads=1

@@ -96,7 +96,7 @@ rsrcn srcn  inn   50
 
 xdut  inp inn outp outn vcm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga_diff
 xwire inp inn outp outn vcm xdut.xchan.vgc xdut.xchan.vg2 xdut.xchan.xcore.xa xdut.xchan.xcore.xb
-+     xdut.xchan.xcore.xamp.n1n xdut.xchan.xcore.xamp.n1p xdut.xchan.xcore.xamp.sense 0 vga_diff_channel_wiring
++     xdut.xchan.xcore.xamp.n1n xdut.xchan.xcore.xamp.n1p xdut.xchan.xcore.xcmfb.sense 0 vga_diff_channel_wiring
 
 .control
 set num_threads=1

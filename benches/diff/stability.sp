@@ -29,7 +29,7 @@ vsrcn srcn  0     dc 0.50
 rsrcn srcn  inn   50
 
 * probe copies, common-mode break inside the differential one
-.subckt vga_fdopamp_probe inp inn outp outn cm ib vdd vss ncm_drive ncm cmc_drive cmc
+.subckt vga_fdopamp_probe inp inn outp outn cmc pbias ib vdd vss ncm_drive ncm
 xnref ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnpb pbias ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -52,30 +52,12 @@ xccp outp czp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrzp czp n1n vss sky130_fd_pr__res_high_po w=5.73 l=15
 xccn outn czn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrzn czn n1p vss sky130_fd_pr__res_high_po w=5.73 l=15
-xrs1 outp ns1 vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs2 ns1 ns2 vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs3 ns2 ns3 vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs4 ns3 ns4 vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs5 ns4 sense vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs6 outn ns6 vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs7 ns6 ns7 vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs8 ns7 ns8 vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs9 ns8 ns9 vss sky130_fd_pr__res_high_po w=1.41 l=41
-xrs10 ns9 sense vss sky130_fd_pr__res_high_po w=1.41 l=41
-xcs1 sense outp sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcs2 sense outn sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xetail etail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xes cmc_drive sense etail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=5 nf=4 ad=7.25 as=10.88 pd=51.16 ps=76.74
-xer cmr cm etail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=5 nf=4 ad=7.25 as=10.88 pd=51.16 ps=76.74
-xmr cmr cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmc cmc_drive cmr vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xccm1 cmc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xccm2 cmc vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends vga_fdopamp_probe
 
 .subckt vga_diff_core_probe inp inn g1 g2 outp outn vcm body ib vdd vss outp_drive outn_drive ncm_drive ncm cmc_drive cmc
 xquad inp inn g1 g2 xa xb outp outn body vdd vss vga_quad
-xamp xa xb outp_drive outn_drive vcm ib vdd vss ncm_drive ncm cmc_drive cmc vga_fdopamp_probe
+xamp xa xb outp_drive outn_drive cmc pbias ib vdd vss ncm_drive ncm vga_fdopamp_probe
+xcmfb outp outn vcm cmc_drive pbias vdd vss vga_cmfb
 .ends vga_diff_core_probe
 
 .subckt vga_diff_channel_probe inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd vss outp_drive outn_drive ncm_drive ncm cmc_drive cmc
@@ -86,7 +68,7 @@ xbias ib1 ib2 ib3 ib4 vdd vss vga_bias
 
 * channel and loop probes
 xdut  inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 pxp pxn pxm ncm pxc cmc vga_diff_channel_probe
-xwire inp inn outp outn vcm xdut.vgc xdut.vg2 xdut.xcore.xa xdut.xcore.xb xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xamp.sense 0 vga_diff_channel_wiring
+xwire inp inn outp outn vcm xdut.vgc xdut.vg2 xdut.xcore.xa xdut.xcore.xb xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xcmfb.sense 0 vga_diff_channel_wiring
 vip   pxp outp  dc 0 ac 0
 iip   0   pxp  dc 0 ac 0
 vin   pxn outn  dc 0 ac 0
