@@ -7,12 +7,14 @@ import sys
 from embvga.noise_post import NoiseError, shares
 from embvga.waveforms import read_ascii_raw, run_post
 
-# Device paths below the channel instance, first match wins
+# Device paths below the channel instance, first match wins. A drawn core's
+# flat netlist joins the levels with _ (xcore.xquad_xma1), its schematic with
+# a dot.
 BLOCKS = (
-    ("quad", r"xcore\.xquad\.xm[a-d]\d+$"),
-    ("r", r"xcore\.xquad\.xr[ab]\d+$"),
-    ("cmfb", r"xcore\.xamp\.x(?:rs\d+|es|er|etail|mr|mc)$"),
-    ("opamp", r"xcore\.xamp\."),
+    ("quad", r"xcore\.xquad[._]xm[a-d]\d+$"),
+    ("r", r"xcore\.xquad[._]xr[ab]\d+$"),
+    ("cmfb", r"xcore\.xcmfb[._]"),
+    ("opamp", r"xcore\.xamp[._]"),
     ("core", r"xcore\."),
     ("taps", r"xtaps\."),
     ("bias", r"xbias\."),

@@ -14,10 +14,10 @@ DEVICES = {
     "onoise.m.xdut.xcore.xquad.xmd8.msky130_fd_pr__nfet_01v8_lvt": 1e-16,
     "onoise_r.xdut.xcore.xquad.xrb3.rbody": 0.5e-16,
     "onoise_r.xdut.xcore.xquad.xrb3.rbody_thermal": 0.5e-16,
-    "onoise_r.xdut.xcore.xamp.xrs7.rhead": 0.2e-16,
-    "onoise.m.xdut.xcore.xamp.xes.msky130_fd_pr__pfet_01v8_lvt": 0.3e-16,
+    "onoise_r.xdut.xcore.xcmfb.xrs7.rhead": 0.2e-16,
+    "onoise.m.xdut.xcore.xcmfb.xes.msky130_fd_pr__pfet_01v8_lvt": 0.3e-16,
     "onoise.m.xdut.xcore.xamp.xinp.msky130_fd_pr__pfet_01v8_lvt": 4e-16,
-    "onoise.m.xdut.xcore.xamp.xmc.msky130_fd_pr__nfet_01v8_lvt": 0.5e-16,
+    "onoise.m.xdut.xcore.xcmfb.xmc.msky130_fd_pr__nfet_01v8_lvt": 0.5e-16,
     "onoise.m.xdut.xtaps.xn3.msky130_fd_pr__nfet_01v8": 0.1e-16,
     "onoise_rloadp": 0.4e-16,
 }
@@ -53,6 +53,16 @@ def test_quad_devices_named_like_the_cmfb_mirror_stay_in_the_quad():
     result = shares(data, blocks=diff_noise_post.BLOCKS)
     assert result["quad"] == pytest.approx(20 * np.sqrt(5 / 11))
     assert result["cmfb"] == pytest.approx(20 * np.sqrt(1 / 11))
+
+
+def test_flat_names_of_a_drawn_core_fall_in_their_blocks():
+    data = {name.replace("xcore.xquad.", "xcore.xquad_").replace("xcore.xcmfb.", "xcore.xcmfb_")
+            .replace("xcore.xamp.", "xcore.xamp_"): value for name, value in vectors().items()}
+    result = shares(data, blocks=diff_noise_post.BLOCKS)
+    assert result["quad"] == pytest.approx(share(4))
+    assert result["r"] == pytest.approx(share(0.5))
+    assert result["cmfb"] == pytest.approx(share(1.0))
+    assert result["opamp"] == pytest.approx(share(4))
 
 
 def test_sum_that_misses_the_total_fails():
