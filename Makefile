@@ -130,9 +130,9 @@ TYPICAL_DIR := $(BUILD)/typical
 
 # every bench of $(CONFIG) and of $(DIFF_CONFIG), settle first because it
 # runs longest
-TYPICAL_BENCHES      := settle model flow channel startup gain thd stability noise \
+TYPICAL_BENCHES      := settle model flow channel startup gain thd stability noise iq \
                         ac offset bias logic
-DIFF_TYPICAL_BENCHES := settle gain noise thd ac stability startup psrr offset
+DIFF_TYPICAL_BENCHES := settle gain noise thd ac stability startup psrr offset iq
 
 # measurement tests, then every check of every sign-off configuration
 # The differential channel's configuration and the drawn blocks' run beside
