@@ -51,7 +51,7 @@ DEVICES = {
     "opamp_xnpabs":  (NFET, {"w": 2, "l": 2, "nf": 1, **MOS}),
     "opamp_rs":      (RES, {"l": 8.4, "guard": 0}),
     "opamp_rt":      (RES, {"l": 16.8, "guard": 0}),
-    "opamp_rz":      (RES, {"l": 15, "guard": 0}),
+    "opamp_rz":      (RES, {"l": 22.5, "guard": 0}),
     "opamp_rsr":     (RES, {"l": 40.9, "guard": 0}),
     "opamp_rcn":     (RES_NARROW, {"l": 37.18, "guard": 0}),
     "opamp_cc":      (CAP, {"w": 26.1, "l": 26.1}),

@@ -91,9 +91,9 @@ xpout   out      pgate    vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=100  l=0.
 * stops at 30 um a side. Together they stay within 0.1 % of one 37 um square.
 xccn1   out      compn    sky130_fd_pr__cap_mim_m3_1                 w=26.1 l=26.1                                        $ 2.7 pF in all
 xccn2   out      compn    sky130_fd_pr__cap_mim_m3_1                 w=26.1 l=26.1
-xrzn    compn    ngate    vss           sky130_fd_pr__res_high_po    w=5.73 l=15                                          $ 1 kohm, zero near the output pole
+xrzn    compn    ngate    vss           sky130_fd_pr__res_high_po    w=5.73 l=22.5                                        $ 1.5 kohm, zero below the crossover for phase lead
 xccp1   out      compp    sky130_fd_pr__cap_mim_m3_1                 w=26.1 l=26.1                                        $ 2.7 pF in all
 xccp2   out      compp    sky130_fd_pr__cap_mim_m3_1                 w=26.1 l=26.1
-xrzp    compp    pgate    vss           sky130_fd_pr__res_high_po    w=5.73 l=15                                          $ 1 kohm
+xrzp    compp    pgate    vss           sky130_fd_pr__res_high_po    w=5.73 l=22.5                                        $ 1.5 kohm
 
 .ends vga_opamp
