@@ -80,7 +80,18 @@ CHANNEL_GDS  := $(BUILD)/gds/vga_channel.gds
 CORE_SCRIPT  := layout/vga_core.py layout/vga_opamp.py layout/vga_triode_pair.py layout/kit.py layout/rows.py
 BLOCK_GDS    := $(CORE_GDS) $(STRING_GDS) $(BIAS_GDS)
 
-layout: $(BLOCK_GDS) $(CHANNEL_GDS)
+# differential channel
+QUAD_GDS         := $(BUILD)/gds/vga_quad.gds
+FDOPAMP_GDS      := $(BUILD)/gds/vga_fdopamp.gds
+CMFB_GDS         := $(BUILD)/gds/vga_cmfb.gds
+DIFF_CORE_GDS    := $(BUILD)/gds/vga_diff_core.gds
+DIFF_CHANNEL_GDS := $(BUILD)/gds/vga_diff_channel.gds
+QUAD_SCRIPT      := layout/vga_quad.py layout/vga_triode_pair.py layout/kit.py
+DIFF_CORE_SCRIPT := layout/vga_diff_core.py layout/vga_quad.py layout/vga_fdopamp.py layout/vga_cmfb.py \
+                    $(CORE_SCRIPT)
+DIFF_GDS         := $(QUAD_GDS) $(FDOPAMP_GDS) $(CMFB_GDS) $(DIFF_CORE_GDS)
+
+layout: $(BLOCK_GDS) $(CHANNEL_GDS) $(DIFF_GDS) $(DIFF_CHANNEL_GDS)
 
 $(CORE_GDS) $(OPAMP_GDS) &: $(CORE_SCRIPT)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_core.py
@@ -94,16 +105,35 @@ $(BIAS_GDS): layout/vga_bias.py layout/kit.py layout/rows.py
 $(CHANNEL_GDS): layout/vga_channel.py layout/vga_tap_string.py layout/vga_bias.py $(CORE_SCRIPT)
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_channel.py
 
+$(QUAD_GDS): $(QUAD_SCRIPT)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_quad.py
+
+$(FDOPAMP_GDS): layout/vga_fdopamp.py layout/kit.py layout/rows.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_fdopamp.py
+
+$(CMFB_GDS): layout/vga_cmfb.py layout/kit.py layout/rows.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_cmfb.py
+
+$(DIFF_CORE_GDS): $(DIFF_CORE_SCRIPT)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_diff_core.py
+
+$(DIFF_CHANNEL_GDS): layout/vga_diff_channel.py layout/vga_channel.py layout/vga_tap_string.py \
+                     layout/vga_bias.py $(DIFF_CORE_SCRIPT)
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/vga_diff_channel.py
+
 # Netlists of the drawn blocks that the channel benches simulate: Magic's
 # extraction through signoff, with each device's parallel fingers merged into
 # one, which gives the same mismatch at a third of the transient time.
 MERGED_DIR   := $(BUILD)/merged
-DRAWN        := vga_core vga_opamp vga_tap_string vga_bias
+DRAWN        := vga_core vga_opamp vga_tap_string vga_bias vga_diff_core vga_fdopamp vga_cmfb
 SCHEMATICS   := $(wildcard spice/vga_*.spice)
 EXTRACT_vga_core       := signoff/vga_core.toml
 EXTRACT_vga_opamp      := signoff/vga_core.toml
 EXTRACT_vga_tap_string := signoff/vga_tap_string.toml
 EXTRACT_vga_bias       := signoff/vga_bias.toml
+EXTRACT_vga_diff_core  := signoff/vga_diff_core.toml
+EXTRACT_vga_fdopamp    := signoff/vga_diff_core.toml
+EXTRACT_vga_cmfb       := signoff/vga_diff_core.toml
 
 netlists: $(DRAWN:%=$(MERGED_DIR)/%.spice)
 
@@ -111,8 +141,8 @@ $(MERGED_DIR)/%.spice: $(BUILD)/gds/%.gds scripts/merge_fingers.py $(SCHEMATICS)
 	signoff extract $(EXTRACT_$*) $*
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/$*.spice $@ $(SCHEMATICS)
 
-# pictures of the drawn core and channel for the README and datasheet
-picture: doc/vga_core_layout.png doc/vga_channel_layout.png
+# pictures of the drawn cores and channels for the README and datasheet
+picture: doc/vga_core_layout.png doc/vga_channel_layout.png doc/vga_diff_channel_layout.png
 
 doc/vga_%_layout.png: $(BUILD)/gds/vga_%.gds layout/picture.py
 	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ \
@@ -132,7 +162,7 @@ TYPICAL_DIR := $(BUILD)/typical
 # runs longest
 TYPICAL_BENCHES      := settle model flow channel startup gain thd stability noise iq \
                         ac offset bias logic
-DIFF_TYPICAL_BENCHES := settle gain noise thd ac stability startup psrr offset iq
+DIFF_TYPICAL_BENCHES := settle gain noise thd ac stability stage1 startup psrr offset iq
 
 # measurement tests, then every check of every sign-off configuration
 # The differential channel's configuration and the drawn blocks' run beside
@@ -207,7 +237,8 @@ SE_CROSSINGS_RUN := benches/crossings.toml:gain benches/crossings.toml:noise \
                  benches/blocks/core.toml:rprobe \
                  benches/blocks/register.toml:register_tran
 DIFF_CROSSINGS_RUN := $(DIFF_CROSSINGS):gain $(DIFF_CROSSINGS):noise $(DIFF_CROSSINGS):thd \
-                 $(DIFF_CROSSINGS):ac $(DIFF_CROSSINGS):stability $(DIFF_CROSSINGS):startup \
+                 $(DIFF_CROSSINGS):ac $(DIFF_CROSSINGS):stability $(DIFF_CROSSINGS):stage1 \
+                 $(DIFF_CROSSINGS):startup \
                  $(DIFF_CROSSINGS):diff_op $(DIFF_CROSSINGS):diff_openloop $(DIFF_CROSSINGS):diff_cm
 # both channels; make crossings CROSSINGS_RUN='$$(DIFF_CROSSINGS_RUN)' runs one
 CROSSINGS_RUN ?= $(SE_CROSSINGS_RUN) $(DIFF_CROSSINGS_RUN)

@@ -62,6 +62,12 @@ MIN_AREA = {"li1": 0.0561, "met1": 0.083, "met2": 0.0676, "met3": 0.24, "met4": 
 STACK = ["li1", "met1", "met2", "met3", "met4"]
 CUTS = ["mcon", "via1", "via2", "via3"]
 
+
+def grid(value):
+    """value snapped to the 5 nm grid"""
+    return round(value / 0.005) * 0.005
+
+
 # -----------------------------------------------------------------------------
 # Kit devices from Magic's generators
 # -----------------------------------------------------------------------------

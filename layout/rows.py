@@ -28,6 +28,34 @@ def band_sides(kind):
 
 
 # -----------------------------------------------------------------------------
+# Unit patterns
+# -----------------------------------------------------------------------------
+
+TAP = ("tap", ())
+
+
+def flipped(unit):
+    """A MOSFET unit with source and drain swapped, for the east half of a mirrored group."""
+    device, (source, drain, gate) = unit
+    return device, (drain, source, gate)
+
+
+def mirrored(pattern, units, dummy):
+    """Units of a pattern string, flipped east of its centre, with a dummy at each end.
+
+    Each letter names a unit in units, and a space is a tap column.
+    """
+    half = len(pattern) // 2
+    order = []
+    for index, letter in enumerate(pattern):
+        if letter == " ":
+            order.append(TAP)
+        else:
+            order.append(units[letter] if index < half else flipped(units[letter]))
+    return [dummy] + order + [dummy]
+
+
+# -----------------------------------------------------------------------------
 # Groups
 # -----------------------------------------------------------------------------
 # A group is one tap ring around a row of devices, given as (name, kind, ring
@@ -50,6 +78,7 @@ class Rows:
         paths = kit.generate(devices, device_folder)
         self.devices = {device: kit.load(layout, path) for device, path in paths.items()}
         self.risers = {}
+        self.bars = {}
         self.used_columns = set()
         self.channel_nets = set()
 
@@ -116,10 +145,18 @@ class Rows:
                 return slot * PITCH + 0.5
         raise RuntimeError("no free riser column")
 
-    def group(self, kind, rail, units, x0, y0):
+    def width(self, kind, units):
+        """Width of the ring that group() draws around units."""
+        gap = 0.9 if kind == "r" else 0.4
+        widths = [1.3 if device == "tap" else self.devices[device].dbbox().width() for device, _ in units]
+        return 2 * (RING + MARGIN) + sum(widths) + (len(widths) - 1) * gap
+
+    def group(self, kind, rail, units, x0, y0, order=None):
         """One group with its ring's lower left corner at (x0, y0); returns the ring box.
 
         A unit named "tap" is a tap column across the ring between devices.
+        order, where given, lists nets in the order of their bars from the
+        devices outwards, so that a mirrored group keeps its bar heights.
         """
         c = self.canvas
 
@@ -145,6 +182,9 @@ class Rows:
                 (top_nets if side == "top" else bottom_nets).append(net)
         top_nets = list(dict.fromkeys(top_nets))
         bottom_nets = list(dict.fromkeys(bottom_nets))
+        if order:
+            top_nets.sort(key=order.index)
+            bottom_nets.sort(key=order.index)
         device_top = max(box.top for _, _, box, _, _ in placed)
         device_bottom = min(box.bottom for _, _, box, _, _ in placed)
         bar = {("top", net): device_top + GAP + index * PITCH for index, net in enumerate(top_nets)}
@@ -202,6 +242,7 @@ class Rows:
                     low, high = min(low, rx), max(high, rx)
                     c.via("via2", rx, y)
             c.box("met2", low - WIRE / 2, y - WIRE / 2, high + WIRE / 2, y + WIRE / 2)
+            self.bars.setdefault(net, []).append((low, high, y))
         return ring
 
     # -------------------------------------------------------------------------

@@ -2,11 +2,13 @@
 # -----------------------------------------------------------------------------
 # diff_stability_deck.py    writes the differential stability deck
 # -----------------------------------------------------------------------------
-"""Writes benches/diff/stability.sp, with its probe copies typed from spice/.
+"""Writes benches/diff/stability.sp or, with --stage1, benches/diff/stage1.sp,
+with their probe copies typed from spice/.
 
-Usage: python3 scripts/diff_stability_deck.py > benches/diff/stability.sp
+Usage: python3 scripts/diff_stability_deck.py [--stage1] > DECK
 """
 
+import sys
 from pathlib import Path
 
 from stability_deck import renamer, subckt
@@ -18,15 +20,11 @@ CHANNEL = ROOT / "spice" / "vga_diff_channel.spice"
 WIRING = ROOT / "benches" / "fixture" / "diff_wiring.sp"
 
 # Token indexes of the nodes moved to NODE_drive: outp and outn of the
-# op-amp instance, the CMFB cell's output cmc, and the averaging resistors'
-# ends at the first-stage loads' gates.
+# op-amp instance and the CMFB cell's output cmc in the core, and the
+# averaging resistors' ends at the first-stage loads' gates in the op-amp.
 DIFFERENTIAL_CUT = {"xamp": (3, 4), "xcmfb": (4,)}
-COMMON_MODE_CUT = {"xrm2": (2,), "xrm4": (2,)}
+STAGE1_CUT = {"xrm2": (2,), "xrm4": (2,)}
 PROBES = {"outp_drive": "pxp", "outn_drive": "pxn", "cmc_drive": "pxc", "ncm_drive": "pxm"}
-
-# inner nets that the wiring estimates reach, below the channel instance
-INNER = {"xa": "xcore.xa", "xb": "xcore.xb", "n1n": "xcore.xamp.n1n",
-         "n1p": "xcore.xamp.n1p", "sense": "xcore.xcmfb.sense"}
 
 
 def probe_copy(path, cell, name, cuts=None, swap=None):
@@ -65,40 +63,67 @@ def probe_copy(path, cell, name, cuts=None, swap=None):
     return ports, extra, text
 
 
-def deck():
-    _, opamp_extra, opamp_text = probe_copy(
-        OPAMP, "vga_fdopamp", "vga_fdopamp_probe", cuts=COMMON_MODE_CUT)
-    _, core_extra, core_text = probe_copy(
-        CORE, "vga_diff_core", "vga_diff_core_probe", cuts=DIFFERENTIAL_CUT,
-        swap=("xamp", "vga_fdopamp_probe", opamp_extra))
+def deck(stage1=False):
+    if stage1:
+        _, opamp_extra, opamp_text = probe_copy(
+            OPAMP, "vga_fdopamp", "vga_fdopamp_probe", cuts=STAGE1_CUT)
+        _, core_extra, core_text = probe_copy(
+            CORE, "vga_diff_core", "vga_diff_core_probe",
+            swap=("xamp", "vga_fdopamp_probe", opamp_extra))
+        copies = opamp_text + [""] + core_text
+        probes = {"ncm_drive": PROBES["ncm_drive"]}
+    else:
+        _, core_extra, core_text = probe_copy(
+            CORE, "vga_diff_core", "vga_diff_core_probe", cuts=DIFFERENTIAL_CUT)
+        copies = core_text
+        probes = {node: probe for node, probe in PROBES.items() if node != "ncm_drive"}
     ports, channel_extra, channel_text = probe_copy(
         CHANNEL, "vga_diff_channel", "vga_diff_channel_probe",
         swap=("xcore", "vga_diff_core_probe", core_extra))
-    top = renamer("", ports + channel_extra, PROBES)
+    top = renamer("", ports + channel_extra, probes)
 
     wiring_ports, _ = subckt(WIRING, "vga_diff_channel_wiring")
-    wires = [top(node) if node in ports or node == "vss" else f"xdut.{INNER.get(node, node)}"
+    wires = [top(node) if node in ports or node == "vss" else f"xdut.{node}"
              for node in wiring_ports]
+    core_wiring_ports, _ = subckt(WIRING, "vga_diff_core_probe_wiring")
+    core_wires = [top(node) if node == "vss" else f"xdut.xcore.{node}"
+                  for node in core_wiring_ports]
 
     out = []
     write = out.append
-    write("embvga_diff stability bench")
-    write("* " + "-" * 77)
-    write("* stability.sp    differential and common-mode loops of the TIA")
-    write("* " + "-" * 77)
-    write("* Written by scripts/diff_stability_deck.py. Edit the script, not this file.")
-    write("*")
-    write("* The TIA's loops close inside vga_diff_core, so the channel runs on")
-    write("* probe copies of spice/vga_diff_core.spice and spice/vga_fdopamp.spice.")
-    write("* The differential loop is broken where the op-amp's outputs leave it,")
-    write("* with the quad, R and Cf beyond the break. The CMFB loop is broken at")
-    write("* cmc, the error amplifier's output, and the first stage's own")
-    write("* common-mode loop at ncm, its loads' gates, with cmc held by chold.")
+    if stage1:
+        write("embvga_diff first-stage stability bench")
+        write("* " + "-" * 77)
+        write("* stage1.sp    first-stage common-mode loop of the op-amp")
+        write("* " + "-" * 77)
+        write("* Written by scripts/diff_stability_deck.py --stage1. Edit the script, not")
+        write("* this file.")
+        write("*")
+        write("* The first stage holds its own common mode through its loads' gates,")
+        write("* a loop inside the drawn op-amp that its extracted netlist cannot")
+        write("* break. The channel runs on a probe copy of spice/vga_fdopamp.spice with")
+        write("* the loop broken at ncm, inside a probe copy of spice/vga_diff_core.spice")
+        write("* beside the drawn CMFB cell, and cmc is held still by chold. The drawn")
+        write("* op-amp's loops are judged on the extracted core by its peaking.")
+    else:
+        write("embvga_diff stability bench")
+        write("* " + "-" * 77)
+        write("* stability.sp    differential and common-mode loops of the TIA")
+        write("* " + "-" * 77)
+        write("* Written by scripts/diff_stability_deck.py. Edit the script, not this file.")
+        write("*")
+        write("* The TIA's loops close inside vga_diff_core, so the channel runs on a")
+        write("* probe copy of spice/vga_diff_core.spice, with the quad's schematic")
+        write("* beside the drawn op-amp and CMFB cells. The differential loop is broken")
+        write("* where the op-amp's outputs leave it, with the quad, R and Cf beyond the")
+        write("* break, and the CMFB loop at cmc, between the CMFB cell and the op-amp.")
     write("* Loop gain follows Tian: a voltage and a current injection at the")
-    write("* break, each in its own ac run. The differential loop takes equal")
-    write("* injections of opposite sign on the two sides and reads the half")
-    write("* differences, which leaves the common mode still. Phase margin is")
-    write("* 180 deg plus the loop-gain phase at the unity crossing.")
+    write("* break, each in its own ac run.", )
+    if not stage1:
+        write("* The differential loop takes equal injections of")
+        write("* opposite sign on the two sides and reads the half differences, which")
+        write("* leaves the common mode still.")
+    write("* Phase margin is 180 deg plus the loop-gain phase at the unity crossing.")
     write("")
     write('.include "benches/fixture/diff_wiring.sp"')
     write("")
@@ -112,26 +137,26 @@ def deck():
     write("vsrcn srcn  0     dc 0.50")
     write("rsrcn srcn  inn   50")
     write("")
-    write("* probe copies, common-mode break inside the differential one")
-    out.extend(opamp_text)
-    write("")
-    out.extend(core_text)
+    write("* probe copies")
+    out.extend(copies)
     write("")
     out.extend(channel_text)
     write("")
     write("* channel and loop probes")
     write(f"xdut  {' '.join(top(node) for node in ports + channel_extra)} vga_diff_channel_probe")
     write(f"xwire {' '.join(wires)} vga_diff_channel_wiring")
-    for node, probe in PROBES.items():
+    write(f"xcorewire {' '.join(core_wires)} vga_diff_core_probe_wiring")
+    for node, probe in probes.items():
         load = node.removesuffix("_drive")
         side = probe[-1]
         write(f"vi{side}   {probe} {load}  dc 0 ac 0")
         write(f"ii{side}   0   {probe}  dc 0 ac 0")
+    if stage1:
+        write("")
+        write("* cmc held still, which opens the CMFB loop")
+        write("chold xdut.xcore.cmc 0 1")
     write("")
-    write("* holds cmc still while the first stage's own loop is measured")
-    write("chold cmc   0     1e-18")
-    write("")
-    write(CONTROL)
+    write(STAGE1_CONTROL if stage1 else CONTROL)
     write(".end")
     return "\n".join(out) + "\n"
 
@@ -140,7 +165,7 @@ CONTROL = """\
 .control
 set num_threads=1
 option klu noopiter
-save v(pxp) v(pxn) v(pxc) v(pxm) vip#branch vin#branch vic#branch vim#branch
+save v(pxp) v(pxn) v(pxc) vip#branch vin#branch vic#branch
 let high = @vdd[dc]
 let code = 0
 dowhile code < 11
@@ -169,44 +194,61 @@ dowhile code < 11
   let ii = (i(vip) - i(vin)) / 2
 @MARGIN_DIFFERENTIAL@
 
-  * common-mode loops at the ends of the range: the CMFB's through cmc, and
-  * the first stage's own through ncm with cmc held, which opens the CMFB
+  * CMFB loop at the ends of the range
   if code = 0 | code = 10
-    foreach side c m
-      strcmp other "$side" "c"
-      if $other = 0
-        set figure = cm
-      else
-        set figure = stage1_cm
-        alter chold = 1
-      end
-      destroy all
-      alter vi{$side} ac = 1
-      ac dec 20 1k 2g
-      set voltage_run = $curplot
-      alter vi{$side} ac = 0
-      alter ii{$side} ac = 1
-      ac dec 20 1k 2g
-      alter ii{$side} ac = 0
-      alter chold = 1e-18
-      let vv = {$voltage_run}.v(px{$side})
-      let vi = {$voltage_run}.i(vi{$side})
-      let iv = v(px{$side})
-      let ii = i(vi{$side})
+    destroy all
+    alter vic ac = 1
+    ac dec 20 1k 2g
+    set voltage_run = $curplot
+    alter vic ac = 0
+    alter iic ac = 1
+    ac dec 20 1k 2g
+    alter iic ac = 0
+    let vv = {$voltage_run}.v(pxc)
+    let vi = {$voltage_run}.i(vic)
+    let iv = v(pxc)
+    let ii = i(vic)
 @MARGIN_COMMON_MODE@
 
-      * The CMFB loop's phase passes -135 deg at or below its lowest
-      * non-dominant pole, which must stay above three times its crossover.
-      if $other = 0
-        meas ac pole when phase=-135 fall=1
-        let pole_mhz = pole / 1e6
-        let pole_ratio = pole / crossing
-        echo "cm_pole_mhz = $&pole_mhz"
-        echo "cm_pole_ratio = $&pole_ratio"
-      end
-    end
+    * The loop's phase passes -135 deg at or below its lowest non-dominant
+    * pole, which must stay above three times its crossover.
+    meas ac pole when phase=-135 fall=1
+    let pole_mhz = pole / 1e6
+    let pole_ratio = pole / crossing
+    echo "cm_pole_mhz = $&pole_mhz"
+    echo "cm_pole_ratio = $&pole_ratio"
   end
   let code = code + 1
+end
+.endc"""
+
+
+STAGE1_CONTROL = """\
+.control
+set num_threads=1
+option klu noopiter
+save v(pxm) vim#branch
+let high = @vdd[dc]
+let code = 0
+dowhile code < 11
+  if code = 10
+    alter vsel10 dc = $&high
+    alter vsel0 dc = 0
+  end
+  destroy all
+  alter vim ac = 1
+  ac dec 20 1k 2g
+  set voltage_run = $curplot
+  alter vim ac = 0
+  alter iim ac = 1
+  ac dec 20 1k 2g
+  alter iim ac = 0
+  let vv = {$voltage_run}.v(pxm)
+  let vi = {$voltage_run}.i(vim)
+  let iv = v(pxm)
+  let ii = i(vim)
+@MARGIN_STAGE1@
+  let code = code + 10
 end
 .endc"""
 
@@ -233,8 +275,10 @@ def margin(indent, figure, label):
 
 CONTROL = CONTROL.replace(
     "@MARGIN_DIFFERENTIAL@", margin(2, "", "differential")).replace(
-    "@MARGIN_COMMON_MODE@", margin(6, "{$figure}_", "{$figure}"))
+    "@MARGIN_COMMON_MODE@", margin(4, "cm_", "CMFB"))
+STAGE1_CONTROL = STAGE1_CONTROL.replace(
+    "@MARGIN_STAGE1@", margin(2, "", "first-stage common-mode"))
 
 
 if __name__ == "__main__":
-    print(deck(), end="")
+    print(deck(stage1="--stage1" in sys.argv[1:]), end="")

@@ -30,7 +30,7 @@ CHANGE_GAP = 6           # last load of one change to the first of the next
 STOP_MARGIN = 20e-9
 TIME_TOLERANCE = 1e-12
 WIRED = ("vgc", "vg2", "ao", "an", "dn", "dp")   # channel nets under the wiring estimates
-DIFF_WIRED = ("vgc", "vg2", "xcore.xa", "xcore.xb", "xcore.xamp.n1n", "xcore.xamp.n1p", "xcore.xcmfb.sense")
+DIFF_WIRED = ("vgc", "vg2")
 
 STATIC_CODES = tuple(range(10, -1, -1))
 
@@ -191,7 +191,7 @@ def deck(differential=False):
         write("* Every level is v(outp) - v(outn), and the sources give 50 mV")
         write("* differential of each sign about vcm.")
     write("")
-    blocks = ("vga_diff_core", "vga_diff_channel", "embvga_diff") if differential else ("vga_channel", "embvga")
+    blocks = ("vga_diff_channel", "embvga_diff") if differential else ("vga_channel", "embvga")
     for name in blocks:
         write(f'.include "spice/{name}.spice"')
     write('.include "build/gain_reg/gain_reg.spice"')
@@ -221,9 +221,8 @@ def deck(differential=False):
         write("rsrcn srcn  inn   50")
         write("")
         write("xdut  inp inn outp outn vcm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga_diff")
-        nets = [f"xdut.xchan.{net}" for net in DIFF_WIRED]
-        write("xwire inp inn outp outn vcm " + " ".join(nets[:4]))
-        write("+     " + " ".join(nets[4:]) + " 0 vga_diff_channel_wiring")
+        write("xwire inp inn outp outn vcm " + " ".join(f"xdut.xchan.{net}" for net in DIFF_WIRED)
+              + " 0 vga_diff_channel_wiring")
     else:
         write("* DC input of each sign, 50 ohm source")
         write(f"vsrc  src   0     {source.text('')}")

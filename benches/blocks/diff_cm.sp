@@ -7,7 +7,6 @@ embvga_diff common-mode loop
 * the output common mode is 20 mV or more from vcm. A 20 mV step on the
 * vcm reference gives the overshoot of the loop.
 
-.include "spice/vga_diff_core.spice"
 .include "spice/vga_diff_channel.spice"
 .include "benches/fixture/diff_wiring.sp"
 
@@ -36,8 +35,7 @@ idnp  outp  0     pulse(0 1m 10u 10n 10n 1u 100u)
 idnn  outn  0     pulse(0 1m 10u 10n 10n 1u 100u)
 
 xdut  inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_diff_channel
-xwire inp inn outp outn vcm xdut.vgc xdut.vg2 xdut.xcore.xa xdut.xcore.xb
-+     xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xcmfb.sense 0 vga_diff_channel_wiring
+xwire inp inn outp outn vcm xdut.vgc xdut.vg2 0 vga_diff_channel_wiring
 
 .control
 set num_threads=1

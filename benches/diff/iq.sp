@@ -7,7 +7,6 @@ embvga_diff image rejection bench
 * select sources inside one loaded circuit, never by reset, so both codes
 * read the same pair.
 
-.include "spice/vga_diff_core.spice"
 .include "spice/vga_diff_channel.spice"
 .include "benches/fixture/diff_wiring.sp"
 
@@ -34,11 +33,9 @@ rsrcn_q  srcn   inn_q  50
 
 * I and Q channels
 xdut     inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_diff_channel
-xwire    inp inn outp outn vcm xdut.vgc xdut.vg2 xdut.xcore.xa xdut.xcore.xb
-+        xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xcmfb.sense 0 vga_diff_channel_wiring
+xwire    inp inn outp outn vcm xdut.vgc xdut.vg2 0 vga_diff_channel_wiring
 xdut_q   inp_q inn_q outp_q outn_q vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_diff_channel
-xwire_q  inp_q inn_q outp_q outn_q vcm xdut_q.vgc xdut_q.vg2 xdut_q.xcore.xa xdut_q.xcore.xb
-+        xdut_q.xcore.xamp.n1n xdut_q.xcore.xamp.n1p xdut_q.xcore.xcmfb.sense 0 vga_diff_channel_wiring
+xwire_q  inp_q inn_q outp_q outn_q vcm xdut_q.vgc xdut_q.vg2 0 vga_diff_channel_wiring
 
 .control
 set num_threads=1

@@ -5,7 +5,6 @@ embvga_diff offset bench
 * The levels are read from a short transient, because a failed operating
 * point silently becomes a transient one. Both pins sit at vcm.
 
-.include "spice/vga_diff_core.spice"
 .include "spice/vga_diff_channel.spice"
 .include "benches/fixture/diff_wiring.sp"
 
@@ -19,8 +18,7 @@ vsrcn srcn  0     0.50
 rsrcn srcn  inn   50
 
 xdut  inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_diff_channel
-xwire inp inn outp outn vcm xdut.vgc xdut.vg2 xdut.xcore.xa xdut.xcore.xb
-+     xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xcmfb.sense 0 vga_diff_channel_wiring
+xwire inp inn outp outn vcm xdut.vgc xdut.vg2 0 vga_diff_channel_wiring
 
 .control
 set num_threads=1

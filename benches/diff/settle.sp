@@ -14,7 +14,6 @@ embvga_diff settle bench
 * Every level is v(outp) - v(outn), and the sources give 50 mV
 * differential of each sign about vcm.
 
-.include "spice/vga_diff_core.spice"
 .include "spice/vga_diff_channel.spice"
 .include "spice/embvga_diff.spice"
 .include "build/gain_reg/gain_reg.spice"
@@ -95,8 +94,7 @@ vsrcn srcn  0     pwl(0.0n 0.4750 1700.0n 0.4750 1705.0n 0.5250 2500.0n 0.5250 2
 rsrcn srcn  inn   50
 
 xdut  inp inn outp outn vcm vg_lo vg_hi clk rst_n strobe code0 code1 code2 code3 vdd 0 embvga_diff
-xwire inp inn outp outn vcm xdut.xchan.vgc xdut.xchan.vg2 xdut.xchan.xcore.xa xdut.xchan.xcore.xb
-+     xdut.xchan.xcore.xamp.n1n xdut.xchan.xcore.xamp.n1p xdut.xchan.xcore.xcmfb.sense 0 vga_diff_channel_wiring
+xwire inp inn outp outn vcm xdut.xchan.vgc xdut.xchan.vg2 0 vga_diff_channel_wiring
 
 .control
 set num_threads=1

@@ -4,17 +4,17 @@ embvga_diff stability bench
 * -----------------------------------------------------------------------------
 * Written by scripts/diff_stability_deck.py. Edit the script, not this file.
 *
-* The TIA's loops close inside vga_diff_core, so the channel runs on
-* probe copies of spice/vga_diff_core.spice and spice/vga_fdopamp.spice.
-* The differential loop is broken where the op-amp's outputs leave it,
-* with the quad, R and Cf beyond the break. The CMFB loop is broken at
-* cmc, the error amplifier's output, and the first stage's own
-* common-mode loop at ncm, its loads' gates, with cmc held by chold.
+* The TIA's loops close inside vga_diff_core, so the channel runs on a
+* probe copy of spice/vga_diff_core.spice, with the quad's schematic
+* beside the drawn op-amp and CMFB cells. The differential loop is broken
+* where the op-amp's outputs leave it, with the quad, R and Cf beyond the
+* break, and the CMFB loop at cmc, between the CMFB cell and the op-amp.
 * Loop gain follows Tian: a voltage and a current injection at the
-* break, each in its own ac run. The differential loop takes equal
-* injections of opposite sign on the two sides and reads the half
-* differences, which leaves the common mode still. Phase margin is
-* 180 deg plus the loop-gain phase at the unity crossing.
+* break, each in its own ac run.
+* The differential loop takes equal injections of
+* opposite sign on the two sides and reads the half differences, which
+* leaves the common mode still.
+* Phase margin is 180 deg plus the loop-gain phase at the unity crossing.
 
 .include "benches/fixture/diff_wiring.sp"
 
@@ -28,63 +28,34 @@ rsrcp srcp  inp   50
 vsrcn srcn  0     dc 0.50
 rsrcn srcn  inn   50
 
-* probe copies, common-mode break inside the differential one
-.subckt vga_fdopamp_probe inp inn outp outn cmc pbias ib vdd vss ncm_drive ncm
-xnref ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpb pbias ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=2 nf=20 ad=72.5 as=79.75 pd=522 ps=574
-xinp n1n inp tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=12 ad=87 as=101.5 pd=612 ps=714
-xinn n1p inn tail tail sky130_fd_pr__pfet_01v8_lvt w=600 l=1 nf=12 ad=87 as=101.5 pd=612 ps=714
-xld1 n1n ncm vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xld2 n1p ncm vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
-xrm1 n1n nm1 vss sky130_fd_pr__res_high_po w=1.41 l=102.5
-xrm2 nm1 ncm_drive vss sky130_fd_pr__res_high_po w=1.41 l=102.5
-xrm3 n1p nm3 vss sky130_fd_pr__res_high_po w=1.41 l=102.5
-xrm4 nm3 ncm_drive vss sky130_fd_pr__res_high_po w=1.41 l=102.5
-xlc1 n1n cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xlc2 n1p cmc vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xnop outp n1n vss vss sky130_fd_pr__nfet_01v8_lvt w=57 l=1 nf=6 ad=8.265 as=11.02 pd=58.74 ps=78.32
-xnon outn n1p vss vss sky130_fd_pr__nfet_01v8_lvt w=57 l=1 nf=6 ad=8.265 as=11.02 pd=58.74 ps=78.32
-xpop outp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=12 ad=43.5 as=50.75 pd=306 ps=357
-xpon outn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=2 nf=12 ad=43.5 as=50.75 pd=306 ps=357
-xccp outp czp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrzp czp n1n vss sky130_fd_pr__res_high_po w=5.73 l=15
-xccn outn czn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrzn czn n1p vss sky130_fd_pr__res_high_po w=5.73 l=15
-.ends vga_fdopamp_probe
-
-.subckt vga_diff_core_probe inp inn g1 g2 outp outn vcm body ib vdd vss outp_drive outn_drive ncm_drive ncm cmc_drive cmc
+* probe copies
+.subckt vga_diff_core_probe inp inn g1 g2 outp outn vcm body ib vdd vss outp_drive outn_drive cmc_drive cmc
 xquad inp inn g1 g2 xa xb outp outn body vdd vss vga_quad
-xamp xa xb outp_drive outn_drive cmc pbias ib vdd vss ncm_drive ncm vga_fdopamp_probe
+xamp xa xb outp_drive outn_drive cmc pbias ib vdd vss vga_fdopamp
 xcmfb outp outn vcm cmc_drive pbias vdd vss vga_cmfb
 .ends vga_diff_core_probe
 
-.subckt vga_diff_channel_probe inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd vss outp_drive outn_drive ncm_drive ncm cmc_drive cmc
-xcore inp inn vgc vg2 outp outn vcm vcm ib1 vdd vss outp_drive outn_drive ncm_drive ncm cmc_drive cmc vga_diff_core_probe
+.subckt vga_diff_channel_probe inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd vss outp_drive outn_drive cmc_drive cmc
+xcore inp inn vgc vg2 outp outn vcm vcm ib1 vdd vss outp_drive outn_drive cmc_drive cmc vga_diff_core_probe
 xtaps vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vgc vg2 vdd vss vga_tap_string
 xbias ib1 ib2 ib3 ib4 vdd vss vga_bias
 .ends vga_diff_channel_probe
 
 * channel and loop probes
-xdut  inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 pxp pxn pxm ncm pxc cmc vga_diff_channel_probe
-xwire inp inn outp outn vcm xdut.vgc xdut.vg2 xdut.xcore.xa xdut.xcore.xb xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xcmfb.sense 0 vga_diff_channel_wiring
+xdut  inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 pxp pxn pxc cmc vga_diff_channel_probe
+xwire inp inn outp outn vcm xdut.vgc xdut.vg2 0 vga_diff_channel_wiring
+xcorewire xdut.xcore.xa xdut.xcore.xb 0 vga_diff_core_probe_wiring
 vip   pxp outp  dc 0 ac 0
 iip   0   pxp  dc 0 ac 0
 vin   pxn outn  dc 0 ac 0
 iin   0   pxn  dc 0 ac 0
 vic   pxc cmc  dc 0 ac 0
 iic   0   pxc  dc 0 ac 0
-vim   pxm ncm  dc 0 ac 0
-iim   0   pxm  dc 0 ac 0
-
-* holds cmc still while the first stage's own loop is measured
-chold cmc   0     1e-18
 
 .control
 set num_threads=1
 option klu noopiter
-save v(pxp) v(pxn) v(pxc) v(pxm) vip#branch vin#branch vic#branch vim#branch
+save v(pxp) v(pxn) v(pxc) vip#branch vin#branch vic#branch
 let high = @vdd[dc]
 let code = 0
 dowhile code < 11
@@ -124,53 +95,40 @@ dowhile code < 11
   echo "ugf_mhz = $&crossing_mhz"
   echo "differential loop code $&code: margin $&pm deg, crossing $&crossing_mhz MHz, loop gain at 1 kHz $&dc_gain dB"
 
-  * common-mode loops at the ends of the range: the CMFB's through cmc, and
-  * the first stage's own through ncm with cmc held, which opens the CMFB
+  * CMFB loop at the ends of the range
   if code = 0 | code = 10
-    foreach side c m
-      strcmp other "$side" "c"
-      if $other = 0
-        set figure = cm
-      else
-        set figure = stage1_cm
-        alter chold = 1
-      end
-      destroy all
-      alter vi{$side} ac = 1
-      ac dec 20 1k 2g
-      set voltage_run = $curplot
-      alter vi{$side} ac = 0
-      alter ii{$side} ac = 1
-      ac dec 20 1k 2g
-      alter ii{$side} ac = 0
-      alter chold = 1e-18
-      let vv = {$voltage_run}.v(px{$side})
-      let vi = {$voltage_run}.i(vi{$side})
-      let iv = v(px{$side})
-      let ii = i(vi{$side})
-      let loop_gain = -1/(1-1/(2*(vi*iv-vv*ii)+vv+ii))
-      let magnitude = db(loop_gain)
-      let phase = 180/pi*cph(loop_gain)
-      meas ac crossing when magnitude=0 fall=1
-      meas ac crossing_phase find phase when magnitude=0 fall=1
-      meas ac dc_gain find magnitude at=1k
-      let pm = 180 + crossing_phase
-      let pm = pm - 360*floor((pm + 180)/360)
-      let crossing_mhz = crossing / 1e6
-      echo "{$figure}_pm_deg = $&pm"
-      echo "{$figure}_ugf_mhz = $&crossing_mhz"
-      echo "{$figure} loop code $&code: margin $&pm deg, crossing $&crossing_mhz MHz, loop gain at 1 kHz $&dc_gain dB"
+    destroy all
+    alter vic ac = 1
+    ac dec 20 1k 2g
+    set voltage_run = $curplot
+    alter vic ac = 0
+    alter iic ac = 1
+    ac dec 20 1k 2g
+    alter iic ac = 0
+    let vv = {$voltage_run}.v(pxc)
+    let vi = {$voltage_run}.i(vic)
+    let iv = v(pxc)
+    let ii = i(vic)
+    let loop_gain = -1/(1-1/(2*(vi*iv-vv*ii)+vv+ii))
+    let magnitude = db(loop_gain)
+    let phase = 180/pi*cph(loop_gain)
+    meas ac crossing when magnitude=0 fall=1
+    meas ac crossing_phase find phase when magnitude=0 fall=1
+    meas ac dc_gain find magnitude at=1k
+    let pm = 180 + crossing_phase
+    let pm = pm - 360*floor((pm + 180)/360)
+    let crossing_mhz = crossing / 1e6
+    echo "cm_pm_deg = $&pm"
+    echo "cm_ugf_mhz = $&crossing_mhz"
+    echo "CMFB loop code $&code: margin $&pm deg, crossing $&crossing_mhz MHz, loop gain at 1 kHz $&dc_gain dB"
 
-      * The CMFB loop's phase passes -135 deg at or below its lowest
-      * non-dominant pole, which must stay above three times its crossover.
-      if $other = 0
-        meas ac pole when phase=-135 fall=1
-        let pole_mhz = pole / 1e6
-        let pole_ratio = pole / crossing
-        echo "cm_pole_mhz = $&pole_mhz"
-        echo "cm_pole_ratio = $&pole_ratio"
-      end
-    end
+    * The loop's phase passes -135 deg at or below its lowest non-dominant
+    * pole, which must stay above three times its crossover.
+    meas ac pole when phase=-135 fall=1
+    let pole_mhz = pole / 1e6
+    let pole_ratio = pole / crossing
+    echo "cm_pole_mhz = $&pole_mhz"
+    echo "cm_pole_ratio = $&pole_ratio"
   end
   let code = code + 1
 end

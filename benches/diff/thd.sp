@@ -7,7 +7,6 @@ embvga_diff thd bench
 * amplitude that gives 100.5 mV at the pins, and the post script checks the
 * pins again. The same run gives the channel's power.
 
-.include "spice/vga_diff_core.spice"
 .include "spice/vga_diff_channel.spice"
 .include "benches/fixture/diff_wiring.sp"
 
@@ -22,8 +21,7 @@ vsrcn srcn  0     dc 0.50 ac 0.5 180 sin(0.50 -0.05 1meg)
 rsrcn srcn  inn   50
 
 xdut  inp inn outp outn vcm vg_lo vg_hi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 vdd 0 vga_diff_channel
-xwire inp inn outp outn vcm xdut.vgc xdut.vg2 xdut.xcore.xa xdut.xcore.xb
-+     xdut.xcore.xamp.n1n xdut.xcore.xamp.n1p xdut.xcore.xcmfb.sense 0 vga_diff_channel_wiring
+xwire inp inn outp outn vcm xdut.vgc xdut.vg2 0 vga_diff_channel_wiring
 
 .control
 set num_threads=1
