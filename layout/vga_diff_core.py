@@ -31,8 +31,8 @@ RUN        = 0.6       # met3 columns
 STUB       = 0.4       # met2 runs, as high as the blocks' port tracks
 VDD_STRAP  = 1.3       # centre of the quad's vdd strap from the west edge
 
-# columns east of the quad, xa and xb in one, then east of the op-amp
-QUAD_COLUMNS  = {"xa": 2.0, "xb": 2.0, "outp": 4.0, "outn": 6.0, "ib": 8.0}
+# columns east of the quad, each pair in one, then east of the op-amp
+QUAD_COLUMNS  = {"xa": 2.0, "xb": 2.0, "outp": 4.0, "outn": 4.0, "ib": 8.0}
 QUAD_GAP      = 10.0
 CMFB_COLUMNS  = {"pbias": 2.0, "cmc": 4.0, "outp": 6.0, "outn": 8.0, "cm": 10.0}
 CMFB_GAP      = 12.0
@@ -68,13 +68,20 @@ def draw(layout, device_folder):
     quad_box = quad.dbbox()
 
     # The quad stands with xa as far below inp as xb is above inn, so that both
-    # runs turn at the same height and mirror each other. The op-amp and the
-    # CMFB are raised where the quad would otherwise reach under the vss rail.
+    # runs turn at the same height and mirror each other. The op-amp's outputs
+    # share the inputs' centre, as the quad's do, so the output runs mirror
+    # too. The op-amp and the CMFB are raised where the quad would otherwise
+    # reach under the vss rail.
     xa_u, _ = centre(vga_quad.PINS["xa"][1])
     xb_u, _ = centre(vga_quad.PINS["xb"][1])
+    outp_u, _ = centre(vga_quad.PINS["outp"][1])
+    outn_u, _ = centre(vga_quad.PINS["outn"][1])
     _, inp_y = centre(amp_pins["inp"][1])
     _, inn_y = centre(amp_pins["inn"][1])
-    assert inp_y < inn_y
+    _, outp_y = centre(amp_pins["outp"][1])
+    _, outn_y = centre(amp_pins["outn"][1])
+    assert inp_y < inn_y and outp_y < inp_y
+    assert abs(outp_u + outn_u - xa_u - xb_u) < 0.01 and abs(outp_y + outn_y - inp_y - inn_y) < 0.01
     quad_y = RAIL + SPACE
     amp_y = grid(max(0.0, quad_y + (xa_u + xb_u) / 2 - (inp_y + inn_y) / 2))
     quad_y = grid(amp_y + (inp_y + inn_y) / 2 - (xa_u + xb_u) / 2)
@@ -147,6 +154,11 @@ def draw(layout, device_folder):
         column(x, y, pin_y)
         c.via("via2", x, pin_y)
         run(pin_y, x, pin_x + 1.0)
+
+    # op-amp's vss shields on along the xa and xb runs
+    x = quad_east + QUAD_COLUMNS["xa"] + RUN
+    for _, (_, y1, _, y2) in vga_fdopamp.SHIELD_ENDS.values():
+        c.box("met2", x, amp_y + y1, amp_x + 1.0, amp_y + y2)
 
     # ib from the south edge
     x = quad_east + QUAD_COLUMNS["ib"]

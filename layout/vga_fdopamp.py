@@ -11,7 +11,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import kit  # noqa: E402
 from kit import grid  # noqa: E402
-from rows import RAIL, SPACE, TAP, WIRE, Rows, mirrored  # noqa: E402
+from rows import RAIL, RING, SPACE, TAP, WIRE, Rows, mirrored  # noqa: E402
 
 CELL = "vga_fdopamp"
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -123,9 +123,16 @@ SIDES = [SIDE_WEST, SIDE_EAST]
 
 PORTS = ["inp", "inn", "ib", "outp", "outn", "cmc", "pbias"]
 
-# Channel tracks from the bottom up. Each net of a pair has a neighbour of
-# its own that runs as far as the other's, so the two couple alike.
-TRACKS = ["ib", "inp", "inn", "ncm", "n1n", "n1p", "pbias", "outp", "outn", "cmc", "tail"]
+# Channel tracks from the bottom up, mirrored about inp and inn. A vss
+# shield runs on each side of the input pair, outp and outn stand one track
+# further out, and n1n and n1p one further still, so each net of a pair sees
+# neighbours of the same kind as its twin. The inputs and the outputs share
+# one centre height, which lets the core reach both pairs with runs of equal
+# length. Nets from the bottom row only stay below the pair and tail stays
+# above it, so that few risers cross the input tracks.
+TRACKS = ["ib", "ncm", "cmc", "pbias", "n1n", "outp", "vss_low",
+          "inp", "inn", "vss_high", "outn", "n1p", "tail"]
+SHIELDS = ("vss_low", "vss_high")
 
 # ports whose tracks also reach the east edge, towards the CMFB cell
 THROUGH = ("outp", "outn", "cmc", "pbias")
@@ -135,6 +142,9 @@ HEAVY = {"tail": 3, "outp": 2, "outn": 2}
 
 # port -> (metal, (x1, y1, x2, y2)) in the cell's um, filled by draw()
 PINS = {}
+
+# shield -> (metal, (x1, y1, x2, y2)) of its west end, filled by draw()
+SHIELD_ENDS = {}
 
 
 # -----------------------------------------------------------------------------
@@ -182,6 +192,23 @@ class Fdopamp(Rows):
         c.via("via3", rx, ry)
         c.box("met4", rx - 0.4, ry - 0.3, rx + 0.4, y + plate.bottom + 1)
 
+    def shields(self, track_y, loads):
+        """vss tracks beside inp and inn, tied to the loads' vss bar east of both risers."""
+        c = self.canvas
+        end = max(rx for net in ("inp", "inn") for rx, _ in self.risers[net])
+        rx = self.riser_x(end, loads.right - RING - 0.5, end)
+        bar_y = [y for low, high, y in self.bars["vss"]
+                 if low <= rx <= high and loads.bottom < y < loads.top][0]
+        top = max(track_y[name] for name in SHIELDS)
+        c.box("met3", rx - WIRE / 2, bar_y - 0.2, rx + WIRE / 2, top + 0.2)
+        c.via("via2", rx, bar_y)
+        for name in SHIELDS:
+            y = track_y[name]
+            c.via("via2", rx, y)
+            c.box("met2", 0, y - WIRE / 2, rx + WIRE / 2, y + WIRE / 2)
+            SHIELD_ENDS[name] = ("met2", (0, y - WIRE / 2, 2, y + WIRE / 2))
+        return end
+
     def draw(self):
         groups = {name: self.width(kind, units) for name, kind, _, units, _ in TOP_ROW + BOTTOM_ROW + SIDES}
 
@@ -189,7 +216,7 @@ class Fdopamp(Rows):
         seen = self.places((("top", [group[:4] for group in TOP_ROW]),
                             ("bottom", [group[:4] for group in BOTTOM_ROW + SIDES])))
         self.channel_nets = {net for net, places in seen.items() if len(places) > 1}
-        self.channel_nets |= set(PORTS)
+        self.channel_nets |= set(PORTS) | set(SHIELDS)
 
         # axis on a half micron, so that riser columns mirror onto riser columns
         top_half = groups["pair"] / 2 + WELL + groups["source_west"]
@@ -224,7 +251,13 @@ class Fdopamp(Rows):
         self.cap(side_east, source_east, "czn", "outn")
 
         self.supplies(width, height, bottom_rings + [side_west, side_east], [source_west, source_east], PINS)
+
+        # inp and inn run to the same end, between their shields
+        end = self.shields(track_y, loads)
+        for name in SHIELDS:
+            del track_y[name]
         extra = {net: [width - WIRE / 2] for net in THROUGH}
+        extra.update({net: [end] for net in ("inp", "inn")})
         self.tracks(track_y, PORTS, PINS, extra)
         for net in THROUGH:
             y = track_y[net]
