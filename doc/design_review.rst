@@ -307,3 +307,113 @@ benches/fixture/diff_wiring.sp.
        (ff_hot, code 0), schematic. `make crossings` with the differential
        benches: 80.6 deg at ff_hot_lowvdd and 70.8 deg at ss_hot_reslow,
        both at code 0 (design_notes.md, section 15.3).
+
+5 Findings on the drawn differential channel
+============================================
+
+The review of the plan for drawing the differential channel found DR10 to
+DR15 before its layout, and the reading of the single-ended channel with
+every block drawn found RV9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - The CMFB's sense resistors and error amplifier sat inside
+       vga_fdopamp, so the CM loop never left the drawn cell and a probe
+       copy of the extracted op-amp had no wire on it to cut. Its sense node
+       sits at 25 kohm or more, where 100 fF of wiring is a pole near
+       64 MHz, close to the CM crossing.
+     - Blocks the CM loop's phase margin
+     - The sense strings, their capacitors, the error amplifier and its
+       2.5 pF output capacitor are their own cell, spice/vga_cmfb.spice,
+       drawn by layout/vga_cmfb.py. cmc and pbias are ports of
+       vga_fdopamp. The stability bench's probe copy of the core breaks the
+       CM loop at cmc, between the extracted op-amp and the extracted CMFB
+       cell. The first stage's own CM loop never leaves the drawn op-amp,
+       so it is broken in a probe copy of the op-amp's schematic
+       (benches/diff/stage1.sp).
+     - Rows cm_phase_margin (stability bench) and stage1_cm_phase_margin
+       (stage1 bench) at every corner: 76.2 deg (CMFB loop, ss_cold) and 85.9 deg
+       (first stage, ff_hot), with the op-amp and CMFB cell extracted, in the
+       .ci/run of a90e287. One recorded run of every
+       differential bench at tt before and after the split (schematic,
+       commits 9bbdf70 and 09e10ce) read the same in all 17 figures
+       (design_notes.md, section 16.3).
+   * - DR11
+     - A 50/5 quad device drawn as four fingers of 12.5/5 falls in the kit's
+       nfet_01v8_lvt bin of lengths 4 to 8 um and widths 7 to 100 um, with
+       7.456 mV um of Vt mismatch: sigma(delta) 0.47 mV and about 29.6 dB
+       of image rejection for the worst of 30 pairs.
+     - Risks image rejection and steps
+     - Eight fingers of 6.25/5 a device in four rows of eight, every
+       device's centroid at the array's centre (layout/vga_quad.py), each
+       finger its own instance in the schematic and merged into one device
+       with m=8 and mult=8 for simulation.
+     - Row gain_step, 30 samples at each corner: 1.875 to 2.035 dB over 120 samples with
+       the quad extracted (.ci/run of a90e287). The image
+       rejection of two channels at tt: 31.96 dB for the worst of 30 pairs
+       (stretch row image_rejection, extracted, design_notes.md section
+       16.5).
+   * - DR12
+     - The model's gain and mismatch terms for the differential channel.
+     - Blocks the differential model row
+     - Gain R [G(Vov1) - G(Vov0)] with G = K' Vov/(1 + theta Vov) and K',
+       Vt and theta from a quad device's block run, offsets on Vc from the
+       quad's Vt and the string's taps only. The differential channel has
+       no model yet, so the fix is not built.
+     - Nothing yet. The differential model and its row are not built, and
+       the README says so (section 3).
+   * - DR13
+     - With the register's transients at four corners both channels would
+       reach about 12,000 CPU seconds before the drawn differential blocks
+       and the image-rejection benches.
+     - Risks CI
+     - Every differential bench but settle places vga_diff_channel with
+       the selects driven from sources. settle alone runs through the
+       register, at every corner.
+     - .ci/run on a clean clone with both channels and every block drawn:
+       10 min 48 s and 4,268 CPU seconds on 8 cores, commit a90e287 (design_notes.md, section 16.7).
+   * - DR14
+     - The quad pattern A B D C C D B A over C D B A A B D C gave xa six
+       diffusion strips and xb four.
+     - Cosmetic
+     - Rows A B D C C D B A, B A C D D C A B, B A C D D C A B,
+       A B D C C D B A with a dummy at each end. Each finger is drawn with
+       its own source and drain, so xa and xb get 16 strips each.
+     - Extraction of vga_diff_core (commit c9a815e): xa 178.88 fF and xb
+       178.02 fF in all, 68.57 and 68.58 fF in the quad alone
+       (design_notes.md, section 16.2).
+   * - DR15
+     - A configuration listing only the core and its op-amp as drawn would
+       simulate the tap string and the bias as schematics without their
+       wiring.
+     - Breaks the wire-load rule
+     - signoff/embvga_diff.toml lists vga_diff_core, vga_fdopamp, vga_cmfb,
+       vga_tap_string and vga_bias as drawn leaves with their layouts and
+       merged netlists (make netlists).
+     - The cell list of signoff/embvga_diff.toml, and `make crossings` with
+       every block of both channels drawn (design_notes.md, section 16.6).
+   * - RV9
+     - A2's loop had 55.25 deg of phase margin at ss_hot_reslow, code 10,
+       with the extracted op-amp in the stability bench's probe copy, the
+       least of any loop, 0.25 deg from the limit.
+     - Risks phase margin
+     - The zero resistors of the op-amp cell's Miller compensation went
+       from 1 to 1.5 kohm (res_high_po 5.73/22.5), which moves the zero
+       below the crossover for phase lead. A larger Miller capacitor was
+       tried first: 3.6 pF raised the margin at ss_hot_reslow to 63.5 deg
+       but cut the bandwidth at ss_cold from 7.77 to 5.41 MHz, and 3.1 pF
+       gave 59.4 deg.
+     - Row phase_margin at every corner and `make crossings`: the least
+       margin of A1 to A4 at the crossings is 66.55 deg (A2, ss_hot_reslow),
+       and 74.1 deg over the corners (A4, ff_hot). The bandwidth at code 10
+       falls from 7.77 to 6.83 MHz at ss_cold and noise moves by at most
+       0.02 nV/rtHz (signoff sim, extracted, design_notes.md section
+       16.8).

@@ -96,8 +96,8 @@ The pins of the top level are listed below.
 ## 2 Results
 
 The figures below come from one run of .ci/run on a clean clone with nothing
-beside it and an empty HOME (commit 8ab4d67, 17 min 41 s and 6,888 CPU
-seconds on 8 cores). All five configurations ended SIGNOFF PASS, with
+beside it and an empty HOME (commit a90e287, 10 min 48 s and 4,268 CPU
+seconds on 8 cores). All eight configurations ended SIGNOFF PASS, with
 signoff/pending empty. Its `signoff run signoff/embvga.toml` simulated the
 whole channel with every analog block (the core, A3, A4, the tap string and
 the bias) as extracted from its layout (capacitance only, with each device's
@@ -110,45 +110,56 @@ value over the corners is given, with its corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| gain step, 30 samples at each corner | 1.6 to 2.4 dB | 2.22 dB (lowest 1.84 dB) | ff_hot, sample 29 | extracted | met |
+| gain step, 30 samples at each corner | 1.6 to 2.4 dB | 2.26 dB (lowest 1.85 dB) | ff_hot, sample 29 | extracted | met |
 | full-scale gain | 11 to 13 dB at tt | 11.47 dB | tt | extracted | met |
 | input noise at 1 MHz, typical | 30 nV/rtHz | 20.2 nV/rtHz | tt | extracted | met |
 | input noise at 1 MHz | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot | extracted | met |
-| THD, 100 mV peak at the pin, 1 MHz | 1 % | 0.62 % | ss_cold | extracted | met |
+| THD, 100 mV peak at the pin, 1 MHz | 1 % | 0.60 % | ss_cold | extracted | met |
 | phase of the gain at 1 MHz (own row) | -45 to 45 deg | -13.2 deg | ss_cold | extracted | met |
-| -3 dB bandwidth | 5 MHz | 7.8 MHz | ss_cold | extracted | met |
-| -3 dB bandwidth of the assembled channel (own row) | 5 MHz | 7.74 MHz | ss_cold | extracted layout of the whole channel | met |
+| -3 dB bandwidth | 5 MHz | 6.83 MHz | ss_cold | extracted | met |
+| -3 dB bandwidth of the assembled channel (own row) | 5 MHz | 6.81 MHz | ss_cold | extracted layout of the whole channel | met |
 | settling 1 us after a code change | 0.1 dB | 0.0003 dB | ss_hot | extracted | met |
 | static steps through the register (own row) | 1.6 to 2.4 dB | 1.86 dB (highest 2.05 dB) | ss_cold | extracted | met |
-| phase margin, every loop and code | 55 deg | 63.1 deg | ff_hot | extracted for A3 and A4, probe copy of the core's schematic with the extracted op-amp for A1 and A2 | met |
-| A1 and A2 closed-loop peaking, code 10 (own row, core alone) | 0.8 dB | 0.44 dB | ff_hot | extracted core | met |
+| phase margin, every loop and code | 55 deg | 74.1 deg | ff_hot, A4 | extracted for A3 and A4, probe copy of the core's schematic with the extracted op-amp for A1 and A2 | met |
+| A1 and A2 closed-loop peaking, code 10 (own row, core alone) | 0.8 dB | 0.07 dB | ff_hot | extracted core | met |
 | start-up time, 10 us ramp | 20 us | 9.5 us | ss_cold | extracted | met |
 | bias current after start-up | 5 uA | 6.5 uA | ss_cold | extracted | met |
 | bias block start-up alone (own rows) | 20 us, 5 uA | 9.5 us, 6.5 uA | ss_cold | extracted bias | met |
 | tap string steps alone (own row) | 1.95 to 2.05 dB | 1.9855 dB (highest 2.0134 dB) | tt | extracted string | met |
-| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.41 dB | tt | extracted | met |
-| span from code 0 to code 10 | 18 to 22 dB | 19.63 dB (highest 19.94 dB) | ss_hot | extracted | met |
+| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.40 dB | tt | extracted | met |
+| span from code 0 to code 10 | 18 to 22 dB | 19.64 dB (highest 19.94 dB) | ss_hot | extracted | met |
 | power | 8 mW at tt | 6.62 mW | tt | extracted | met |
-| output offset, 3 sigma (stretch) | 50 mV | 26.6 mV | tt | extracted | met |
+| output offset, 3 sigma (stretch) | 50 mV | 31.4 mV | tt | extracted | met |
+| image rejection of two channels, codes 0 and 10, 30 pairs at tt (stretch) | 30 dB | 20.82 dB | tt, pair 14, code 0 | extracted | not met |
 | register testbench failures | 0 | 0 | RTL and gate netlist | logic simulation | met |
 | setup and hold slack, 5 % derate | 0 ns | 13.89 and 0.34 ns | slow and fast Liberty | routed register | met |
 | routing and DRC violations | 0 | 0 | | routed register | met |
-| model against transistors, every code | 0.3 dB | 0.047 dB | ss_cold | model and extracted | met |
+| model against transistors, every code | 0.3 dB | 0.048 dB | ss_cold | model and extracted | met |
 
 doc/datasheet.md gives every figure at every corner, the gain of every code,
 the input impedance, the noise figure, the intercept, the supply rejection,
-the power at the crossings and the register's timing, each with its source
-and run; most of its characterisation comes from earlier runs with the core
-alone drawn, and says so.
+the power at the crossings, the register's timing and the image rejection
+of a pair at every corner, each with its source and run; most of its
+characterisation comes from earlier runs with the core alone drawn, and says
+so.
+
+The single-ended channel does not reach the 30 dB stretch row on the image
+rejection of an I/Q pair: its worst pair of 30 reads 19.2 to 21.7 dB over
+the corners, always at code 0. There Vc is 25 mV, so the channel's offset
+on Vc of about 1 mV sigma gives a gain match of about 0.6 dB sigma, and A3
+subtracts the large outputs of A1 and A2, so any difference between their
+loops' phases reaches the output magnified by G1/(G1 - G2), 2 to 3 deg
+sigma. The differential channel reaches 30.7 dB or more (section 3), and
+doc/design_notes.md, section 16.5, gives both at every corner.
 
 The same run's other configurations ended SIGNOFF PASS with no DRC error in
 the kit's KLayout deck or in Magic's rules and an LVS match for every drawn
 block: the core and the op-amp cell alone (signoff/vga_core.toml, 8.95 pF of
 extracted wiring in the core and the peaking row above), the tap string, the
 bias, and the assembled channel (837.5 x 406.5 um, 0.340 mm2, 18.5 pF of
-extracted wiring, bandwidth at code 10 from 7.74 MHz at ss_cold to 20.93 MHz
-at ff_hot). Full-scale gain spreads with mobility from 7.65 dB at ff_hot to
-16.17 dB at ss_cold (same run, gain bench, first mismatch sample of each
+extracted wiring, bandwidth at code 10 from 6.81 MHz at ss_cold to 17.80 MHz
+at ff_hot). Full-scale gain spreads with mobility from 7.66 dB at ff_hot to
+16.18 dB at ss_cold (same run, gain bench, first mismatch sample of each
 corner). The four planted faults of the
 channel and the layout fault of the core were each caught in the same run:
 the bias without its start-up pull-up (2.3e-5 uA at ss_cold, extracted
@@ -156,7 +167,10 @@ bias), the register without its clamp (8144 failures over both netlists),
 the core's gates swapped (167 to 174 deg), the core's reference tied to vcm
 (model error 6.23 to 6.27 dB), and the pair's gate tracks shorted in the
 layout (LVS). Figures at the crossings are in doc/design_notes.md, sections
-10 and 14.4.
+10, 14.4 and 16.6. The op-amp cell's zero resistors went from 1 to 1.5 kohm
+in this run's commits, which raised the least phase margin at the crossings
+from 55.25 to 66.55 deg and lowered the bandwidth at code 10 by 12 to 17 %
+(design notes, section 16.8).
 
 ## 3 Differential channel
 
@@ -176,35 +190,49 @@ Vt and the gate level cancelled, and
 
     vout_p - vout_n = R K' Vc (vin_p - vin_n)
 
-The op-amp holds its output common mode at vcm (0.50 V), the input's, so no
-DC current flows through R and the quad into the input pins. One op-amp
-replaces the four of the single-ended channel.
+The op-amp's output common mode is held at vcm (0.50 V), the input's, by a
+CMFB cell of its own (vga_cmfb), so no DC current flows through R and the
+quad into the input pins. One op-amp replaces the four of the single-ended
+channel. Every block is drawn, and every differential bench simulates the
+core, its op-amp and CMFB cell, the tap string and the bias as extracted
+from their layouts.
 
 ```
                                               clk strobe code[3:0] rst_n
                                                        |
                                     sel[10:0]  [gain_reg, synthesised]
- +== vga_diff_channel ================================|=============+
+ +== vga_diff_channel, drawn, 837 x 175 um ===========|=============+
  |  vg_hi 1.50 V                                      |             |
- |  [tap string + TGs, drawn] <-----------------------+             |
+ |  [vga_tap_string + TGs, drawn, 829 x 35 um] <------+             |
  |    | vgc = VG+Vc     | vg2 = VG 1.25 V                           |
- |  +=|=================|== vga_diff_core ===========================+
- inp --+-- Ma (vgc) --+------------ xa --[ vga_fdopamp ]------------- outp
-(50R)  +-- Mb (vg2) --|--+               R, Cf each side  ----------- outn
- inn --+-- Mc (vg2) --+  |               CMFB to vcm      (2 pF || 10 k each)
-(50R)  +-- Md (vgc) -----+-- xb                                     |
+ |  +=|=================|== vga_diff_core, drawn, 522 x 133 um =====+
+ |  | [vga_quad, drawn, 88 x 101 um]    [vga_fdopamp, drawn,         |
+ inp --+-- Ma (vgc) --+------ xa ------>  255 x 123 um] ------------ outp
+(50R)  +-- Mb (vg2) --|--+   R, Cf       [vga_cmfb, drawn,  ------- outn
+ inn --+-- Mc (vg2) --+  |   each side    140 x 123 um] to vcm  (2 pF || 10 k each)
+(50R)  +-- Md (vgc) -----+-- xb ------>                             |
  |  +==============================================================+ |
- |  [bias, drawn: constant-gm + start-up] --> ib to vga_fdopamp      |
+ |  [vga_bias, drawn, 70 x 60 um: constant-gm + start-up] --> ib     |
  +==================================================================+
 ```
 
-| block | file |
-|---|---|
-| fully differential op-amp with CMFB | spice/vga_fdopamp.spice |
-| triode quad with R and Cf | spice/vga_quad.spice |
-| differential core (quad and op-amp) | spice/vga_diff_core.spice |
-| analog differential channel | spice/vga_diff_channel.spice |
-| top with the register | spice/embvga_diff.spice |
+| block | circuit | layout |
+|---|---|---|
+| triode quad with R and Cf | spice/vga_quad.spice | layout/vga_quad.py |
+| fully differential op-amp | spice/vga_fdopamp.spice | layout/vga_fdopamp.py |
+| common-mode sense and error amplifier | spice/vga_cmfb.spice | layout/vga_cmfb.py |
+| differential core (quad, op-amp and CMFB) | spice/vga_diff_core.spice | layout/vga_diff_core.py |
+| analog differential channel | spice/vga_diff_channel.spice | layout/vga_diff_channel.py |
+| top with the register | spice/embvga_diff.spice | |
+
+The quad is one common-centroid array of four rows of eight fingers of
+6.25/5 with a dummy at each end of each row, in its own isolated p-well. The
+two R and the two CMFB sense strings are interdigitated with end dummies,
+the op-amp's input pair and the error amplifier's pair are cross-coupled,
+and the virtual grounds xa and xb, like the outputs, are routed as equal
+pairs. doc/vga_diff_channel_layout.png shows the assembled channel.
+
+![assembled differential channel](doc/vga_diff_channel_layout.png)
 
 The pins are those of the single-ended top, with in, out and vocm replaced
 as listed below.
@@ -219,44 +247,62 @@ as listed below.
 | clk, rst_n, strobe, code[3:0] | digital input | as for the single-ended top |
 
 The figures below come from the `signoff run signoff/embvga_diff.toml` of
-one run of .ci/run on a clean clone with nothing beside it and an empty HOME
-(commit 0a45773, 12 min 44 s and 5,117 CPU seconds on 8 cores for both
-channels and every drawn block). That run simulated the quad and the op-amp as schematics with
-estimated wiring, the tap string and the bias as extracted from their
-layouts, and the register synthesised to sky130_fd_sc_hd cells, over the
-same four corners as the single-ended channel. Every row is the project's
-own and takes the specification's limit, read differentially at the pins.
-The worst value over the corners is given, with its corner.
+the same run of .ci/run as section 2 (commit a90e287). It simulated the
+differential core (quad, op-amp and CMFB cell), the tap string and the bias
+as extracted from their layouts, with each device's parallel fingers merged,
+the wiring between the blocks estimated, and the register synthesised to
+sky130_fd_sc_hd cells, over the same four corners as the single-ended
+channel. The stability benches break the loops in probe copies: the
+differential and CMFB loops with the quad's schematic beside the extracted
+op-amp and CMFB cell, and the first stage's own loop, which never leaves the
+drawn op-amp, on the op-amp's schematic. Every row is the project's own and
+takes the specification's limit, read differentially at the pins. The worst
+value over the corners is given, with its corner.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
-| gain step, 30 samples at each corner | 1.6 to 2.4 dB | 1.870 dB (highest 2.033 dB) | ff_hot, sample 11 | schematic | met |
-| full-scale gain | 11 to 13 dB at tt | 11.49 dB | tt | schematic | met |
-| input noise at 1 MHz, typical | 30 nV/rtHz | 23.5 nV/rtHz | tt | schematic | met |
-| input noise at 1 MHz | 35 nV/rtHz | 31.3 nV/rtHz | ff_hot | schematic | met |
-| THD, 100 mV peak differential at the pins, 1 MHz | 1 % | 0.43 % | ss_cold | schematic | met |
-| phase of the gain at 1 MHz | -45 to 45 deg | -7.6 deg | ss_cold | schematic | met |
-| -3 dB bandwidth | 5 MHz | 8.27 MHz | ss_cold | schematic | met |
-| settling 1 us after a code change, through the register | 0.1 dB | 1.2e-6 dB | ss_hot | schematic | met |
-| static steps through the register | 1.6 to 2.4 dB | 1.812 dB (highest 1.983 dB) | ss_cold | schematic | met |
-| phase margin, differential loop, every code | 55 deg | 81.0 deg | ff_hot, code 0 | schematic, probe copy | met |
-| phase margin, CMFB loop | 55 deg | 76.0 deg | ss_cold | schematic, probe copy | met |
-| phase margin, first-stage common-mode loop | 55 deg | 85.9 deg | ff_hot | schematic, probe copy | met |
-| start-up time, 10 us ramp | 20 us | 9.49 us | ss_cold | schematic | met |
-| bias current after start-up | 5 uA | 6.49 uA | ss_cold | schematic | met |
-| output common mode less vcm after start-up | -20 to 20 mV | 1.31 mV | ff_hot | schematic | met |
-| power, register excluded | 8 mW at tt | 2.19 mW | tt | schematic | met |
-| supply rejection at 1 MHz, codes 0 and 10, 30 samples at tt | 40 dB | 44.9 dB | sample 22 | schematic | met |
-| supply to output common mode at 1 MHz | 0 dB | -22.8 dB | ss_cold | schematic | met |
-| output offset, 3 sigma, 30 samples at tt (stretch) | 50 mV | 48.6 mV | tt | schematic | met |
+| gain step, 30 samples at each corner | 1.6 to 2.4 dB | 1.875 dB (highest 2.035 dB) | ff_hot, sample 2 | extracted | met |
+| full-scale gain | 11 to 13 dB at tt | 11.49 dB | tt | extracted | met |
+| input noise at 1 MHz, typical | 30 nV/rtHz | 23.5 nV/rtHz | tt | extracted | met |
+| input noise at 1 MHz | 35 nV/rtHz | 31.3 nV/rtHz | ff_hot | extracted | met |
+| THD, 100 mV peak differential at the pins, 1 MHz | 1 % | 0.43 % | ss_cold | extracted | met |
+| phase of the gain at 1 MHz | -45 to 45 deg | -8.0 deg | ss_cold | extracted | met |
+| -3 dB bandwidth | 5 MHz | 7.90 MHz | ss_cold | extracted | met |
+| -3 dB bandwidth of the assembled channel (own row) | 5 MHz | 7.90 MHz | ss_cold | extracted layout of the whole channel | met |
+| settling 1 us after a code change, through the register | 0.1 dB | 6.4e-6 dB | ss_cold | extracted | met |
+| static steps through the register | 1.6 to 2.4 dB | 1.812 dB (highest 1.983 dB) | ss_cold | extracted | met |
+| phase margin, differential loop, every code | 55 deg | 79.6 deg | ff_hot, code 0 | probe copy, extracted op-amp and CMFB cell | met |
+| phase margin, CMFB loop | 55 deg | 76.2 deg | ss_cold | probe copy, extracted op-amp and CMFB cell | met |
+| phase margin, first-stage common-mode loop | 55 deg | 85.9 deg | ff_hot | probe copy of the op-amp's schematic | met |
+| closed-loop peaking at code 0 (own row, core alone) | 0.8 dB | 0 dB | every corner | extracted core | met |
+| start-up time, 10 us ramp | 20 us | 9.50 us | ss_cold | extracted | met |
+| bias current after start-up | 5 uA | 6.49 uA | ss_cold | extracted | met |
+| output common mode less vcm after start-up | -20 to 20 mV | 1.31 mV | ff_hot | extracted | met |
+| power, register excluded | 8 mW at tt | 2.19 mW | tt | extracted | met |
+| supply rejection at 1 MHz, codes 0 and 10, 30 samples at tt | 40 dB | 45.8 dB | sample 20 | extracted | met |
+| supply to output common mode at 1 MHz | 0 dB | -24.7 dB | ss_cold | extracted | met |
+| output offset, 3 sigma, 30 samples at tt (stretch) | 50 mV | 45.5 mV | tt | extracted | met |
+| image rejection of two channels, codes 0 and 10, 30 pairs at tt (stretch) | 30 dB | 31.96 dB | tt, pair 14, code 0 | extracted | met |
 
-Full-scale gain spreads with mobility from 7.14 dB at ff_hot to 15.89 dB at
+Full-scale gain spreads with mobility from 7.01 dB at ff_hot to 16.02 dB at
 ss_cold (same run, gain bench, first mismatch sample of each corner), and
 power from 1.22 mW at ss_cold to 3.68 mW at ff_hot. The planted fault
-diff_quad_cross (Mb's gates on g1, the net of Md) was caught by the
-full-scale row. Figures at the crossings are in doc/design_notes.md,
-section 15.3. The core is not drawn yet, so no figure of this channel comes
-from an extracted core, and the datasheet does not list the channel yet.
+diff_quad_cross (Mb's gates on g1, the net of Md, in the drawn quad and its
+schematic alike) was caught by the full-scale row at 6.35 dB. The drawn core
+and its cells alone (signoff/vga_diff_core.toml: 521.9 x 132.8 um, 4.34 pF
+of extracted wiring) and the assembled channel (signoff/vga_diff_channel.toml:
+837.0 x 175.4 um, 0.147 mm2, 5.65 pF of extracted wiring, bandwidth at code
+10 from 7.90 MHz at ss_cold to 24.85 MHz at ff_hot) passed DRC in the kit's
+KLayout deck and Magic's rules, LVS and their rows in the same run.
+
+A pair of differential channels allows at least 30.7 dB of image rejection
+over 30 pairs at every corner (ss_cold), against 19.2 dB for the
+single-ended channel (ff_hot), both at code 0 (doc/design_notes.md, section
+16.5). The quad subtracts at its virtual grounds with fingers of 6.25/5, so
+its offset on Vc is a third of the single-ended pair's, and its one op-amp
+carries only the difference current. Figures at the crossings are in
+doc/design_notes.md, sections 15.3 and 16.6. The channel has no model yet,
+and the datasheet gives only its image rejection (section 13).
 
 ## 4 Use
 
@@ -273,7 +319,7 @@ sources for each channel (JOBS=4 runs at a time by default):
 
     make typical
 
-The drawn blocks and the assembled channel, written to build/gds/ (Magic's
+The drawn blocks and both assembled channels, written to build/gds/ (Magic's
 generators write the kit's devices, and the klayout.db scripts place and
 route them), and the netlists that the channel benches simulate, extracted
 from them with each device's parallel fingers merged:
@@ -290,9 +336,12 @@ in signoff/ whole: signoff/embvga.toml (every row of the channel, on the
 extracted blocks), signoff/embvga_diff.toml (every row of the differential
 channel), signoff/vga_core.toml (DRC, LVS, extraction and the
 core's own row), signoff/vga_tap_string.toml (the string's steps),
-signoff/vga_bias.toml (the bias block's start-up) and
+signoff/vga_bias.toml (the bias block's start-up),
 signoff/vga_channel.toml (DRC and LVS of the assembled channel and its
-bandwidth). The differential channel's and the drawn blocks' configurations
+bandwidth), signoff/vga_diff_core.toml (DRC, LVS and extraction of the
+differential core, its quad, op-amp and CMFB cell, and the core's peaking)
+and signoff/vga_diff_channel.toml (DRC and LVS of the assembled
+differential channel and its bandwidth). The differential channel's and the drawn blocks' configurations
 run beside the single-ended channel's, and their logs follow its verdict. The Python measurements and the model need numpy and scipy in
 the python3 on the PATH, and the layout scripts the klayout module. CI
 installs numpy, scipy, pytest and klayout in a virtual environment.
@@ -320,7 +369,7 @@ model, from the blocks alone over 30 samples at each corner.
 | folder | contents |
 |---|---|
 | spice/ | the circuits |
-| layout/ | klayout.db scripts of the drawn blocks, the assembled channel and their pictures |
+| layout/ | klayout.db scripts of the drawn blocks, the assembled channels and their pictures |
 | rtl/, tb/ | the gain register and its self-checking testbench |
 | benches/ | ngspice decks of every bench, benches/diff/ for the differential channel, and benches/blocks/ for block design |
 | embvga/ | the model and its command bench, and the measurements run after the benches (THD, gain, noise shares, intercept) |
@@ -328,4 +377,4 @@ model, from the blocks alone over 30 samples at each corner.
 | flow/ | the register's OpenROAD flow on sky130hd |
 | signoff/ | the sign-off configurations of both channels and of each drawn block, the locked limits and the pending list |
 | tests/ | measurement tests, planted faults |
-| doc/ | datasheet, design review, design notes, and the pictures of the core and the channel (make picture), the gain sweep (make sweep) and the noise figure (make nf) |
+| doc/ | datasheet, design review, design notes, and the pictures of the core and both channels (make picture), the gain sweep (make sweep) and the noise figure (make nf) |

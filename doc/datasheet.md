@@ -14,9 +14,15 @@ with Vc = 25 mV x 1.259^n taken from a res_high_po string. A4 drives the
 references of A1 and A2 with vcm - v, which holds the mid-channel potential of
 M1 and M2 constant. Every analog block is drawn: the core (M1, M2, R1 to R8,
 Cf1, Cf2, C8, A1 and A2), A3 and A4, the tap string and the bias, assembled
-into one drawn channel. The figures below name their runs: those of run CI2
-are simulated with every block extracted, and the earlier runs with the core
-alone extracted (section 1).
+into one drawn channel. The figures below name their runs: those of runs CI3
+and CI2 are simulated with every block extracted, and the earlier runs with
+the core alone extracted (section 1). Run CI3 has the op-amp cell's zero
+resistors at 1.5 kohm, the earlier runs at 1 kohm. That raised the phase
+margin, lowered the bandwidth at code 10 by 12 to 17 % and moved the noise
+by at most 0.02 nV/rtHz (design_notes.md, section 16.8). The redrawn
+op-amp cell also renumbered the extracted devices, which changes the draws
+of each fixed-seed mismatch sample, so the spread of the gain steps reads
+up to 0.04 dB differently from run CI2.
 
 ## 1 Sources of the figures
 
@@ -24,7 +30,7 @@ Each figure names its source and the run that made it. The source is one of:
 
 | source | meaning |
 |---|---|
-| extracted | ngspice on the whole channel with its drawn blocks as extracted from their layouts (capacitance only). In every run of the table below but CI2, crossings2 and compare, the core alone was drawn, and A3, A4, the tap string and the bias were schematic transistors. In those three every analog block is extracted, with each device's parallel fingers merged into one (make netlists), except where compare names Magic's own netlist |
+| extracted | ngspice on the whole channel with its drawn blocks as extracted from their layouts (capacitance only). In every run of the table below but CI2, CI3, iq, crossings2 and compare, the core alone was drawn, and A3, A4, the tap string and the bias were schematic transistors. In those five every analog block is extracted, with each device's parallel fingers merged into one (make netlists), except where compare names Magic's own netlist |
 | schematic | ngspice on schematic transistors alone |
 | model | embvga/model.py, with its parameters from block simulations at the same corner |
 | routed | OpenROAD static timing of the routed register, 5 % derate |
@@ -43,6 +49,8 @@ solver options that design_notes.md, section 11.1 gives.
 |---|---|---|
 | CI | .ci/run on a clean clone: `signoff run` on both configurations, SIGNOFF PASS | ba7a0bb |
 | CI2 | .ci/run on a clean clone with every analog block drawn: `signoff run` on every configuration in signoff/, SIGNOFF PASS | 8ab4d67 |
+| CI3 | the same, with the op-amp's zero resistors at 1.5 kohm and the differential channel drawn, SIGNOFF PASS | a90e287 |
+| iq | `signoff sim signoff/embvga.toml iq --corner C --samples 30` at the four corners | c9a815e |
 | crossings2 | `make crossings` with every analog block extracted in the channel benches | 206fb76 |
 | compare | `make compare`, every bench at tt on Magic's netlists and on the merged ones | 206fb76 |
 | corners | `signoff sim signoff/embvga.toml BENCH --corner C` for noise, thd, ac, stability, startup and bias at ss_cold, ss_hot and ff_hot | 86045a8 |
@@ -60,31 +68,31 @@ solver options that design_notes.md, section 11.1 gives.
 ### 1.1 Rows with every block drawn
 
 The table below gives each row of signoff/embvga.toml, and the own rows of
-the assembled channel and of the tap string, at each corner in run CI2,
+the assembled channel and of the tap string, at each corner in run CI3,
 where every analog block is extracted. It is copied from the values that
 signoff wrote in that run. A row specified at tt alone was read there alone.
-The output offset over 30 samples at tt reads -22.98 to 26.59 mV (mean
+The output offset over 30 samples at tt reads -26.72 to 31.41 mV (mean
 plus and minus three sigma), and the settling figure is the largest over the
 nine code changes.
 
 | row | unit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| gain_step, 30 samples | dB | 1.857 to 2.160 | 1.861 to 2.145 | 1.835 to 2.137 | 1.884 to 2.218 |
+| gain_step, 30 samples | dB | 1.882 to 2.184 | 1.881 to 2.163 | 1.853 to 2.165 | 1.890 to 2.256 |
 | gain_full_scale | dB | 11.47 | | | |
-| noise | nV/rtHz | 20.18 | 12.57 | 28.30 | 29.94 |
-| thd | % | 0.379 | 0.616 | 0.398 | 0.372 |
+| noise | nV/rtHz | 20.18 | 12.58 | 28.31 | 29.95 |
+| thd | % | 0.375 | 0.598 | 0.390 | 0.370 |
 | gain_phase | deg | -8.5 | -13.2 | -11.5 | -5.8 |
-| bandwidth | MHz | 13.00 | 7.77 | 9.45 | 21.06 |
+| bandwidth | MHz | 11.16 | 6.83 | 8.13 | 17.90 |
 | settling | dB | 5.1e-5 | 9.1e-5 | 3.0e-4 | 8.1e-5 |
 | settle_step | dB | 1.890 to 2.001 | 1.863 to 1.985 | 1.897 to 1.982 | 1.904 to 2.049 |
-| phase_margin | deg | 65.1 to 78.9 | 64.2 to 83.1 | 65.3 to 80.1 | 63.1 to 74.6 |
-| startup_time | us | 9.36 | 9.49 | 9.30 | 9.29 |
+| phase_margin | deg | 76.1 to 83.3 | 74.8 to 87.0 | 77.0 to 84.6 | 74.1 to 79.9 |
+| startup_time | us | 9.36 | 9.48 | 9.30 | 9.29 |
 | startup_current | uA | 10.16 | 6.49 | 9.23 | 15.43 |
-| channel_gain | dB | 11.41 | | | |
-| channel_span | dB | 19.79 | 19.77 | 19.63 | 19.94 |
+| channel_gain | dB | 11.40 | | | |
+| channel_span | dB | 19.79 | 19.77 | 19.64 | 19.94 |
 | power | mW | 6.62 | | | |
-| model_gain | dB | 0.039 | 0.047 | 0.023 | 0.046 |
-| channel_bandwidth, assembled channel | MHz | 12.93 | 7.74 | 9.40 | 20.93 |
+| model_gain | dB | 0.039 | 0.048 | 0.023 | 0.046 |
+| channel_bandwidth, assembled channel | MHz | 11.11 | 6.81 | 8.09 | 17.80 |
 | tapstring_step, string alone | dB | 1.9855 to 2.0134 over the four corners | | | |
 
 ## 2 Pins and operating conditions
@@ -350,21 +358,19 @@ The supply reaches the output at about -25 to -33 dB at every code, so PSRR fall
 
 The -3 dB bandwidth at code 10, the settling after a code change, the phase
 margin of the four op-amp loops at every code, and the start-up from a
-10 us supply ramp are listed below (runs corners, typical and settle,
-extracted).
+10 us supply ramp are listed below (run CI3, extracted).
 
 | corner | -3 dB bandwidth (MHz) | settling error at 1 us (dB) | phase margin, worst loop and code (deg) | start-up time (us) | bias current after start-up (uA) |
 |---|---|---|---|---|---|
-| tt | 12.83 | 1.0e-05 | 70.7 | 9.37 | 10.16 |
-| ss_cold | 7.73 | 3.0e-05 | 69.6 | 9.50 | 6.49 |
-| ss_hot | 9.31 | 5.9e-05 | 71.7 | 9.31 | 9.23 |
-| ff_hot | 20.70 | 0 | 68.6 | 9.29 | 15.43 |
+| tt | 11.16 | 5.1e-05 | 76.1 | 9.36 | 10.16 |
+| ss_cold | 6.83 | 9.1e-05 | 74.8 | 9.48 | 6.49 |
+| ss_hot | 8.13 | 3.0e-04 | 77.0 | 9.30 | 9.23 |
+| ff_hot | 17.90 | 8.1e-05 | 74.1 | 9.29 | 15.43 |
 
 The limits are 5 MHz, 0.1 dB, 55 deg, 20 us and 5 uA at every corner. The
-settling figures come from run settle (ss_cold, ss_hot, ff_hot) and run
-typical (tt), the others from runs corners and typical. The settling error
-at ss_cold is the 0.1 uV by which the static read of the same level, 600 ns
-after its input sign swap, still falls short of its final value.
+settling error is the largest over the nine code changes. At the three
+crossings the bandwidth reads 6.88 to 17.94 MHz and the least phase margin
+66.55 deg (A2, ss_hot_reslow, design_notes.md section 16.6).
 
 Settling is read 1 us after each change of the sequence 0 to 10, 10 to 0,
 0 to 4, 4 to 6, 6 to 13 (clamped), 13 to 0, 0 to 15 (clamped), a strobe held
@@ -416,8 +422,8 @@ copies each in one row with dummies and the start-up devices apart. The
 assembled analog channel, layout/vga_channel.py, measures 837.5 x 406.5 um
 (0.340 mm2, drawn layout, without the register), has no DRC error, matches
 spice/vga_channel.spice in LVS, and its bandwidth at code 10 on its
-extracted netlist is 12.93 MHz at tt and at least 7.74 MHz (ss_cold) over
-the corners (run CI2, signoff/vga_channel.toml). The register's cells are placed and routed by
+extracted netlist is 11.11 MHz at tt and at least 6.81 MHz (ss_cold) over
+the corners (run CI3, signoff/vga_channel.toml). The register's cells are placed and routed by
 the flow apart from the analog channel (section 3).
 
 ![drawn core](vga_core_layout.png)
@@ -453,3 +459,32 @@ The error falls with code, as an offset of about 0.1 mV on Vc would give. The mo
 The model's HD2 stays near zero at tt, against 0.07 % for the channel,
 because it holds A4's drive exactly antisymmetric. Its HD3 reads 12 to 16 %
 high.
+
+## 13 Image rejection of an I/Q pair
+
+A zero-IF receiver uses two channels as I and Q, and the image rejection
+that the pair allows without calibration is
+(1 + 2g cos(phi) + g^2)/(1 - 2g cos(phi) + g^2), with g the ratio of their
+gains and phi the difference of their phases. The iq bench places two
+channels on the same references and supply, each from its own 50 ohm and
+with the specified load, and reads their match at 1 MHz at codes 0 and 10
+over 30 fixed-seed pairs (run iq, `signoff sim signoff/embvga.toml iq
+--corner C --samples 30`, commit c9a815e, extracted). The figure is a
+stretch row of at least 30 dB, printed and gating nothing, since the
+specification sets no limit on it.
+
+| corner | worst of 30 pairs (dB) | code | gain match sigma, code 0 (dB) | phase match sigma, code 0 (deg) | worst at code 10 (dB) |
+|---|---|---|---|---|---|
+| tt | 20.82 | 0 | 0.580 | 1.97 | 37.52 |
+| ss_cold | 21.67 | 0 | 0.519 | 3.13 | 29.22 |
+| ss_hot | 20.58 | 0 | 0.595 | 2.98 | 35.34 |
+| ff_hot | 19.16 | 0 | 0.704 | 1.29 | 39.92 |
+
+The channel does not reach 30 dB. At code 0 the offset on Vc, about 1 mV
+sigma against Vc = 25 mV, moves a pair's gain match by about 0.6 dB sigma,
+and A3 subtracts the large outputs of A1 and A2, so the difference between
+the phases of their two loops reaches the output magnified by
+G1/(G1 - G2), 2 to 3 deg sigma. A receiver that needs more must calibrate
+the gain and phase of its I and Q channels, or use the differential
+channel, whose worst pair over the same corners is 30.73 dB (README.md,
+section 3).

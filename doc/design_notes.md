@@ -1092,3 +1092,281 @@ on what runs beside them (section 11.1).
 jobs and prints a table for each. At JOBS=4 it took 5 min 39 s for the 22
 benches at tt, with every run ending with exit 0 and every row met (commit
 0a45773's circuits).
+
+## 16 The differential channel drawn
+
+Every block of the differential channel is drawn with the kit's devices
+from Magic's generators, placed and routed by a klayout.db script each, and
+simulated extracted in every bench of signoff/embvga_diff.toml, with each
+device's parallel fingers merged into one (make netlists). The CMFB's sense
+strings and error amplifier became their own cell, vga_cmfb, whose output
+cmc and bias pbias are ports of vga_fdopamp (DR10). The cells are listed
+below with their sizes.
+
+| cell | script | size (um) | matching |
+|---|---|---|---|
+| vga_quad | layout/vga_quad.py | 87.75 x 100.61 | four rows of eight fingers of 6.25/5, A B D C C D B A, B A C D D C A B, B A C D D C A B, A B D C C D B A, a dummy at each end of each row, every centroid at the array's centre, one isolated p-well; R in one row X A B B A A B X; Cf mirrored; xa and xb on met3 at equal length and width |
+| vga_fdopamp | layout/vga_fdopamp.py | 255.00 x 123.46 | mirrored about its vertical axis; input pair as 24 fingers of 50/1, B A A B A B B A three times with tap columns and end dummies, in its own n-well on tail; loads B A A B a b N P b a A B B A; inp and inn between vss shield tracks |
+| vga_cmfb | layout/vga_cmfb.py | 140.26 x 105.67 (123.46 in the core) | sense strings in one row X A1 B5 B4 A2 A3 B3 B2 A4 A5 B1 X, centroids 0.2 units apart; error pair as the op-amp's; xcs1 and xcs2 above and below its track channel |
+| vga_diff_core | layout/vga_diff_core.py | 521.87 x 132.80 | quad turned 90 deg, op-amp and CMFB cell east of it; xa and xb in one column, mirror images, and outp and outn likewise |
+| vga_diff_channel | layout/vga_diff_channel.py | 837.00 x 175.44 | core over the tap string, bias east of the core; inp and inn straight out to the west edge at equal length |
+
+The assembled channel covers 0.147 mm2 against 0.340 mm2 for the
+single-ended channel, which needs four op-amp placements.
+
+### 16.1 Design failures
+
+**The op-amp's wide PMOS fingers broke the latch-up spacing.** Magic's full
+rules (LU.3) flagged the 25 and 50 um pfet_01v8_lvt fingers far from any
+tap (signoff drc, vga_fdopamp). Tap columns now stand between blocks of the
+pair and of the tail, and xpop and xpon are two units of six fingers each.
+
+**ib coupled to xa alone.** In the op-amp's track channel inp ran beside
+ib and inn beside ncm, which in the core gave 7.46 fF from ib to xa against
+0.003 fF to xb, and xa 179.21 fF against xb 176.60 fF in all (extraction of
+vga_diff_core). inp and inn now run between two vss shield tracks, with
+outp and outn, and n1n and n1p, in mirrored places beyond them: ib to xa
+0.060 fF, xa 178.88 fF and xb 178.02 fF. The 0.86 fF left comes from the
+input pair's gate bars, whose inp bar sits nearer the devices than the inn
+bar. Crossing the two bars at the cell's axis would remove it and was not
+done.
+
+**The output routes were unequal.** outp and outn left the quad on met3
+runs of 11.8 and 5.8 um. outn now shares outp's column, as xb shares
+xa's, at 6.815 um each, and outp and outn total 260.40 and 258.57 fF in the
+core.
+
+**The planted fault diff_quad_cross gave no value once the quad was
+drawn.** It moved Mb's gates in spice/vga_quad.spice alone, so the
+extracted core no longer matched its schematic and the row's run stopped
+(signoff run, faults check). The patch now moves Mb's gates in the layout
+script's terminal table and in the schematic alike, and the copy redraws
+and extracts the core before the row runs: 6.35 dB against 11 to 13 dB at
+tt.
+
+The core keeps a 9.3 um vss band under the op-amp and the CMFB cell. The
+op-amp's inp and inn sit 38.5 and 39.5 um above its floor, and the quad's
+virtual grounds leave it 48.4 um above the core's, so the op-amp stands
+higher to keep xa and xb equal. A jog on met3 would remove the band and add
+about 2 fF to each virtual ground, and was not made.
+
+### 16.2 Pairs in the extracted core
+
+The virtual grounds carry the signal current, and their capacitance sets the
+loop's high-frequency noise gain (DR14). Each gets 16 diffusion strips of
+1.81 um2, one per finger, since no diffusion is shared between fingers. The
+totals below add every extracted capacitor on the net, whatever the other
+net (build/extracted, commit c9a815e).
+
+| net pair | quad alone (fF) | core (fF) |
+|---|---|---|
+| xa, xb | 68.57, 68.58 | 178.88, 178.02 |
+| outp, outn | 27.64, 27.17 | 260.40, 258.57 |
+| n1n, n1p | | 212.07, 211.80 |
+
+In the op-amp cell the tail carries 461 fF to vss, the n-well of the pair,
+whose bodies sit on the tail.
+
+### 16.3 The CMFB split
+
+One recorded run of every differential bench at tt without mismatch
+samples (scripts/typical.py) before the split (the circuits of 9bbdf70) and
+after it (09e10ce), both with the quad and the op-amp as schematics, read
+the same in all 17 figures of the table to the printed digit, among them
+the CM phase margin of 76.16 deg and the first stage's 88.408 deg.
+
+### 16.4 Rows at the corners
+
+The table gives each row of signoff/embvga_diff.toml at each corner, as
+signoff wrote it in the .ci/run of commit a90e287 with every block
+extracted, beside the same row at tt on the schematic quad, op-amp and
+CMFB cell (typical run of 09e10ce, section 16.3). A row with a range gives
+the least and the largest value over its codes or samples. Rows specified at
+tt alone were read there alone.
+
+| row | unit | schematic, tt | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| gain_step | dB |  | 1.897 to 2.035 | 1.878 to 2.035 | 1.891 to 2.031 | 1.875 to 2.030 |
+| gain_full_scale | dB | 11.49 | 11.49 |  |  |  |
+| noise | nV/rtHz | 23.54 | 23.52 | 16.61 | 30.79 | 31.26 |
+| thd | % | 0.214 | 0.215 | 0.434 | 0.219 | 0.305 |
+| gain_phase | deg | -4.4 | -4.73 | -8.02 | -5.79 | -3.26 |
+| bandwidth | MHz | 15.54 | 14.91 | 7.90 | 12.22 | 24.85 |
+| settling | dB | 0 | 1.3e-06 | 6.4e-06 | 6.1e-06 | 3.3e-06 |
+| settle_step | dB | 1.857 to 1.983 | 1.857 to 1.982 | 1.812 to 1.980 | 1.866 to 1.981 | 1.847 to 1.979 |
+| phase_margin | deg | 85.7 | 84.1 to 89.1 | 91.1 to 94.6 | 84.9 to 89.6 | 79.6 to 86.7 |
+| cm_phase_margin | deg | 76.2 | 76.8 to 77.0 | 76.2 to 76.5 | 77.7 to 77.9 | 78.0 to 78.2 |
+| stage1_cm_phase_margin | deg | 88.4 | 88.3 to 88.5 | 89.3 to 89.4 | 89.2 to 89.3 | 85.9 to 86.1 |
+| startup_time | us | 9.38 | 9.38 | 9.50 | 9.30 | 9.30 |
+| startup_current | uA | 10.16 | 10.16 | 6.49 | 9.23 | 15.43 |
+| startup_cm | mV | 0.44 | 0.44 | 0.03 | 0.38 | 1.31 |
+| power | mW | 2.19 | 2.19 |  |  |  |
+| psrr | dB |  | 45.8 to 83.5 |  |  |  |
+| psrr_cm | dB | -26.9 | -29.4 to -29.3 | -24.8 to -24.7 | -26.3 to -26.2 | -31.7 to -31.6 |
+| offset | mV |  | -41.6 to 45.5 |  |  |  |
+| image_rejection | dB |  | 32.0 to 59.7 |  |  |  |
+
+Drawing the core cost 0.6 MHz of bandwidth at tt and 1.7 deg of the
+differential loop's margin, and moved no other row by more than its last
+printed digit but the supply's reach to the output common mode, which fell
+from -26.9 to -29.4 dB at tt. The differential loop's least margin is
+79.6 deg at ff_hot, code 0, crossing at 22.3 MHz. The closed-loop peaking
+of the extracted core alone at code 0 reads 0 dB at every corner
+(signoff/vga_diff_core.toml), with its -3 dB bandwidth at 12.5 to 30.1 MHz.
+
+### 16.5 Image rejection of two channels
+
+A receiver pairs two channels as I and Q, and the image rejection that the
+pair allows is (1 + 2g cos(phi) + g^2)/(1 - 2g cos(phi) + g^2), with g the
+ratio of their gains and phi the difference of their phases at the signal
+frequency. benches/iq.sp and benches/diff/iq.sp place two channels on the
+same references and supply, each input pin driven from its own 50 ohm by
+the same source and each output loaded as specified, so that each
+fixed-seed sample draws the two channels apart. Both read the match at
+1 MHz at codes 0 and 10. The table gives the worst of 30 pairs at each
+corner, with the spread (sigma) of the gain and phase match at code 0,
+where every worst case fell (`signoff sim CONFIG iq --corner C --samples
+30`, commit c9a815e, every block extracted).
+
+| corner | single-ended, worst (dB) | gain match sigma, code 0 (dB) | phase match sigma, code 0 (deg) | differential, worst (dB) | gain match sigma, code 0 (dB) | phase match sigma, code 0 (deg) |
+|---|---|---|---|---|---|---|
+| tt | 20.82 | 0.580 | 1.97 | 31.96 | 0.165 | 0.187 |
+| ss_cold | 21.67 | 0.519 | 3.13 | 30.73 | 0.174 | 0.494 |
+| ss_hot | 20.58 | 0.595 | 2.98 | 31.75 | 0.168 | 0.231 |
+| ff_hot | 19.16 | 0.704 | 1.29 | 32.96 | 0.171 | 0.055 |
+
+The worst pair is sample 14 at every corner for both channels. At code 10
+the single-ended channel keeps 29.2 dB or more (ss_cold) and the
+differential one 33.7 dB or more (ss_cold).
+
+The single-ended channel falls short of the 30 dB stretch row at every
+corner, for the two causes that the plan foresaw. Its offset on Vc, about
+1 mV sigma, moves the gain by delta/Vc, and Vc is 25 mV at code 0, so a
+pair's gain match has a sigma near 0.6 dB there. A3 then subtracts A1's and
+A2's large transimpedance outputs, so a difference between the two loops'
+phases reaches the output magnified by G1/(G1 - G2), which is largest at
+code 0: 2 to 3 deg sigma. The differential quad subtracts at its virtual
+grounds, and with fingers of 6.25/5 its offset gives 0.17 dB sigma, about
+a third, while its one op-amp carries only the difference current, which
+leaves 0.06 to 0.49 deg. The first run of both benches, with the
+differential quad and op-amp still schematic, read 20.95 and 32.01 dB at tt.
+
+### 16.6 Crossings with every block drawn
+
+`make crossings` ran once with every block of both channels drawn and
+extracted (the circuits and layouts of commit a90e287), each channel bench
+once at each crossing, the gain bench without mismatch samples, and the
+block benches on their schematics. It took 9 min 7 s and 1,606 CPU seconds
+at three runs at a time. As in sections 14.4 and 15.3, a row specified at
+tt alone is read and not judged at a crossing, and the make target counts
+it as missed: full-scale gain, typical noise, the channel's gain through the
+register and its power. Every row that applies at every corner holds at the
+three crossings, for both channels. Ranges give the least and the largest
+value over the codes.
+
+| channel | bench | row | ff_cold_reshigh | ff_hot_lowvdd | ss_hot_reslow |
+|---|---|---|---|---|---|
+| single-ended | ac | bandwidth | 6.88313 MHz | 16.7902 MHz | 17.9414 MHz |
+| single-ended | channel | channel_gain | 16.3118 dB (missed) | 7.57458 dB (missed) | 7.33714 dB (missed) |
+| single-ended | channel | channel_span | 19.7697 dB | 19.9049 dB | 19.8355 dB |
+| single-ended | channel | power | 3.76046 mW | 8.27269 mW (missed) | 8.04336 mW (missed) |
+| single-ended | gain | gain_full_scale | 16.4288 dB (missed) | 7.62327 dB (missed) | 7.39378 dB (missed) |
+| single-ended | noise | noise_typical | 12.5163 nV/rtHz | 30.6207 nV/rtHz (missed) | 30.6754 nV/rtHz (missed) |
+| single-ended | noise | noise | 12.5163 nV/rtHz | 30.6207 nV/rtHz | 30.6754 nV/rtHz |
+| single-ended | stability | phase_margin | 76.671 deg [76.671..86.86] | 70.1569 deg [70.157..78.842] | 66.5506 deg [66.551..78.868] |
+| single-ended | startup | startup_time | 9.45081 us | 9.27021 us | 9.30376 us |
+| single-ended | startup | startup_current | 6.5708 uA | 14.577 uA | 14.7886 uA |
+| single-ended | thd | thd | 0.570622 % | 0.366177 % | 0.396793 % |
+| single-ended | thd | gain_phase | -13.3036 deg | -6.45248 deg | -6.16612 deg |
+| differential | ac | bandwidth | 6.93073 MHz | 23.9951 MHz | 31.4842 MHz |
+| differential | gain | gain_full_scale | 16.1314 dB (missed) | 7.16615 dB (missed) | 7.5092 dB (missed) |
+| differential | noise | noise_typical | 18.4569 nV/rtHz | 31.6876 nV/rtHz (missed) | 28.4306 nV/rtHz |
+| differential | noise | noise | 18.4569 nV/rtHz | 31.6876 nV/rtHz | 28.4306 nV/rtHz |
+| differential | stability | phase_margin | 93.7683 deg [93.768..96.298] | 79.1905 deg [79.191..86.132] | 68.8194 deg [68.819..77.028] |
+| differential | stability | cm_phase_margin | 74.4929 deg [74.493..74.687] | 77.8847 deg [77.885..78.124] | 79.8991 deg [79.899..80.175] |
+| differential | stage1 | stage1_cm_phase_margin | 89.2844 deg [89.284..89.376] | 85.9993 deg [85.999..86.138] | 86.1376 deg [86.138..86.206] |
+| differential | startup | startup_time | 9.46187 us | 9.26697 us | 9.30944 us |
+| differential | startup | startup_current | 6.5708 uA | 14.577 uA | 14.7886 uA |
+| differential | startup | startup_cm | -0.0468519 mV | 1.49263 mV | 1.27661 mV |
+| differential | thd | thd | 0.453424 % | 0.291415 % | 0.208233 % |
+| differential | thd | gain_phase | -8.9137 deg | -3.37493 deg | -2.80928 deg |
+| differential | thd | power | 1.26487 mW | 2.77141 mW | 2.77466 mW |
+
+The gain steps without mismatch read 1.933 to 2.043 dB (single-ended) and
+1.886 to 1.989 dB (differential) over the three crossings. The differential
+loop keeps 68.8 deg at ss_hot_reslow, code 0, and the CMFB loop 74.5 deg at
+ff_cold_reshigh. The block benches read as in section 15.3: diff_openloop
+39.1 to 47.0 dB of open-loop gain with 151 to 254 MHz of GBW, diff_cm a
+return within 20 mV in at most 1.31 us with no latch, opamp_cmrr -50.9 to
+-55.9 dB at 100 kHz, tapstring_dc steps 1.9855 to 2.0134 dB, bias_ramp 6.57
+to 14.8 uA, and register_tran no errors.
+
+### 16.7 CPU time
+
+.ci/run on a clean clone of a90e287 with ../shared beside it, an empty HOME
+and CI=true (`env -i`, `/usr/bin/time -v bash .ci/run` on 8 cores) ended
+with exit 0 and SIGNOFF PASS for all eight configurations (embvga,
+embvga_diff, vga_core, vga_tap_string, vga_bias, vga_channel,
+vga_diff_core, vga_diff_channel), signoff/pending empty, in 10 min 48 s and
+4,268 CPU seconds (4,159.6 user and 108.1 system), against the budget of
+30 minutes and 12,000 CPU seconds.
+
+The differential configuration already kept the register out of every bench
+but settle (DR13): the gain, noise, thd, ac, startup, psrr, offset, iq and
+stability benches place vga_diff_channel with the selects driven from
+sources, and only settle runs through the register, at every corner.
+Alone, with the drawn blocks extracted, it took 5 min 30 s and 762 CPU
+seconds at three jobs (signoff run, commit 1b42128), against 873 with the
+schematic blocks (section 15.4). The two drawn blocks' configurations took
+42 and 36 CPU seconds, and the two image-rejection benches about 100 and
+35 CPU seconds at tt with their 30 pairs. The whole run took fewer CPU
+seconds than that of 0a45773 (5,117) with two configurations and two benches
+more; the cause was not looked into.
+
+### 16.8 Phase margin of the single-ended loops at the crossings (RV9)
+
+With the extracted op-amp in the stability bench's probe copy, A2's loop
+kept 55.25 deg at ss_hot_reslow, code 10, crossing at 54.8 MHz (section
+14.4). Scratch copies of the merged op-amp and core netlists, with the
+schematic changed to match, showed what each remedy gives at that crossing
+(stability bench) and at ss_cold, where the bandwidth is least (ac bench).
+
+| change in the op-amp cell | least margin at ss_hot_reslow (deg) | bandwidth at ss_cold (MHz) |
+|---|---|---|
+| none: Cc 2.7 pF, Rz 1 kohm | 55.25 | 7.77 |
+| Cc 3.1 pF | 59.39 | not run |
+| Cc 3.6 pF | 63.53 | 5.41 |
+| Rz 1.5 kohm | 66.55 | 6.83 |
+| Rz 2 kohm | 72.23 | 6.19 |
+
+A larger Cc lowers the unity-gain frequency of all four op-amps, and the
+bandwidth at code 10 falls with it nearly in proportion. A larger Rz moves
+the zero of the compensation below the crossover, where its phase lead
+counts, and costs less bandwidth. The zero resistors are now 1.5 kohm
+(res_high_po 5.73/22.5), drawn in layout/vga_opamp.py, and the core and the
+channel passed DRC and LVS with them. The table gives the least margin of
+each loop over the codes, and the bandwidth and noise rows, before (the
+netlists of b81db48) and after (1dbcb45), each from one run of the
+stability, ac and noise benches of signoff/embvga.toml at the corners and
+of benches/crossings.toml at the crossings, every block extracted.
+
+| corner | A1 (deg) | A2 (deg) | A3 (deg) | A4 (deg) | bandwidth (MHz) | noise (nV/rtHz) |
+|---|---|---|---|---|---|---|
+| tt | 67.98 / 79.91 | 65.77 / 77.33 | 78.60 / 83.11 | 65.13 / 76.11 | 13.00 / 11.16 | 20.18 / 20.18 |
+| ss_cold | 69.12 / 80.71 | 66.16 / 77.46 | 82.56 / 86.48 | 64.21 / 74.79 | 7.77 / 6.83 | 12.57 / 12.58 |
+| ss_hot | 67.39 / 79.50 | 65.27 / 77.00 | 79.91 / 84.36 | 66.39 / 77.47 | 9.45 / 8.13 | 28.30 / 28.31 |
+| ff_hot | 65.49 / 77.28 | 63.45 / 74.85 | 74.40 / 79.27 | 63.14 / 74.12 | 21.06 / 17.90 | 29.94 / 29.95 |
+| ff_cold_reshigh | 72.66 / 84.06 | 69.90 / 81.14 | 81.89 / 85.86 | 65.95 / 76.67 | 7.82 / 6.88 | 12.51 / 12.52 |
+| ff_hot_lowvdd | 61.90 / 73.60 | 59.97 / 71.24 | 74.22 / 78.68 | 59.71 / 70.16 | 19.80 / 16.79 | 30.62 / 30.62 |
+| ss_hot_reslow | 57.05 / 68.78 | 55.25 / 66.55 | 74.07 / 78.70 | 56.88 / 67.44 | 21.58 / 17.94 | 30.67 / 30.68 |
+
+The least margin of A1 to A4 is now 66.55 deg at the crossings and 74.1 deg
+at the corners. The bandwidth at code 10 lost 12 to 17 %, and the least,
+6.83 MHz at ss_cold, keeps 37 % over the 5 MHz limit.
+
+The gain steps' spread moved with the redrawn cell, from 1.884 to 2.218 dB
+at ff_hot to 1.891 to 2.256 dB (gain bench, 30 samples). The merged
+netlists of b81db48 with only the zero resistors lengthened read 2.2175 dB
+at most, the same to the last digit as before the change, so the move comes
+from the re-extraction, whose new device numbering gives each fixed-seed
+sample other draws, and not from the compensation.
