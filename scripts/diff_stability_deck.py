@@ -196,18 +196,7 @@ dowhile code < 11
 
   * CMFB loop at the ends of the range
   if code = 0 | code = 10
-    destroy all
-    alter vic ac = 1
-    ac dec 20 1k 2g
-    set voltage_run = $curplot
-    alter vic ac = 0
-    alter iic ac = 1
-    ac dec 20 1k 2g
-    alter iic ac = 0
-    let vv = {$voltage_run}.v(pxc)
-    let vi = {$voltage_run}.i(vic)
-    let iv = v(pxc)
-    let ii = i(vic)
+@INJECT_COMMON_MODE@
 @MARGIN_COMMON_MODE@
 
     * The loop's phase passes -135 deg at or below its lowest non-dominant
@@ -235,22 +224,30 @@ dowhile code < 11
     alter vsel10 dc = $&high
     alter vsel0 dc = 0
   end
-  destroy all
-  alter vim ac = 1
-  ac dec 20 1k 2g
-  set voltage_run = $curplot
-  alter vim ac = 0
-  alter iim ac = 1
-  ac dec 20 1k 2g
-  alter iim ac = 0
-  let vv = {$voltage_run}.v(pxm)
-  let vi = {$voltage_run}.i(vim)
-  let iv = v(pxm)
-  let ii = i(vim)
+@INJECT_STAGE1@
 @MARGIN_STAGE1@
   let code = code + 10
 end
 .endc"""
+
+
+def injections(indent, side):
+    """Control lines of the two Tian runs at one single-ended break."""
+    lines = [
+        "destroy all",
+        f"alter vi{side} ac = 1",
+        "ac dec 20 1k 2g",
+        "set voltage_run = $curplot",
+        f"alter vi{side} ac = 0",
+        f"alter ii{side} ac = 1",
+        "ac dec 20 1k 2g",
+        f"alter ii{side} ac = 0",
+        f"let vv = {{$voltage_run}}.v(px{side})",
+        f"let vi = {{$voltage_run}}.i(vi{side})",
+        f"let iv = v(px{side})",
+        f"let ii = i(vi{side})",
+    ]
+    return "\n".join(" " * indent + line for line in lines)
 
 
 def margin(indent, figure, label):
@@ -275,8 +272,10 @@ def margin(indent, figure, label):
 
 CONTROL = CONTROL.replace(
     "@MARGIN_DIFFERENTIAL@", margin(2, "", "differential")).replace(
+    "@INJECT_COMMON_MODE@", injections(4, "c")).replace(
     "@MARGIN_COMMON_MODE@", margin(4, "cm_", "CMFB"))
 STAGE1_CONTROL = STAGE1_CONTROL.replace(
+    "@INJECT_STAGE1@", injections(2, "m")).replace(
     "@MARGIN_STAGE1@", margin(2, "", "first-stage common-mode"))
 
 
