@@ -49,10 +49,6 @@ def centre(box):
     return (x1 + x2) / 2, (y1 + y2) / 2
 
 
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
 def draw(layout, device_folder):
     quad = vga_quad.draw(layout, Path(device_folder) / "quad")
     amp = vga_fdopamp.draw(layout, Path(device_folder) / "fdopamp")
@@ -83,8 +79,8 @@ def draw(layout, device_folder):
     assert inp_y < inn_y and outp_y < inp_y
     assert abs(outp_u + outn_u - xa_u - xb_u) < 0.01 and abs(outp_y + outn_y - inp_y - inn_y) < 0.01
     quad_y = RAIL + SPACE
-    amp_y = grid(max(0.0, quad_y + (xa_u + xb_u) / 2 - (inp_y + inn_y) / 2))
-    quad_y = grid(amp_y + (inp_y + inn_y) / 2 - (xa_u + xb_u) / 2)
+    amp_y = kit.grid(max(0.0, quad_y + (xa_u + xb_u) / 2 - (inp_y + inn_y) / 2))
+    quad_y = kit.grid(amp_y + (inp_y + inn_y) / 2 - (xa_u + xb_u) / 2)
     assert quad_y >= RAIL + SPACE and quad_y + quad_box.width() < amp_y + amp_box.height() - RAIL - SPACE
 
     # placement

@@ -126,10 +126,6 @@ R_PADS = [
 ]
 
 
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
 def column_x(row, column):
     """Finger centre of column 0 to 9 of a row, dummies at 0 and 9."""
     return (column - 4.5) * PITCH + (ROW_SHIFT if row in (1, 2) else -ROW_SHIFT)
@@ -295,7 +291,7 @@ def draw_quad(canvas, nfet):
 def draw_resistors(canvas, resistor):
     c = canvas
     c.place(resistor, 0, R_Y)
-    top, bottom = grid(R_Y + UNIT_PAD), grid(R_Y - UNIT_PAD)
+    top, bottom = kit.grid(R_Y + UNIT_PAD), kit.grid(R_Y - UNIT_PAD)
     for index, (upper, lower) in enumerate(R_PADS):
         x = unit_x(index)
         if upper == "vss":

@@ -93,11 +93,6 @@ PINS = {}
 
 
 
-def grid(value):
-    """value snapped to the 5 nm grid"""
-    return round(value / 0.005) * 0.005
-
-
 # -----------------------------------------------------------------------------
 # String order
 # -----------------------------------------------------------------------------
@@ -204,8 +199,8 @@ class TapString:
         self.pads = [(pads[2 * index], pads[2 * index + 1]) for index in range(UNITS)]
         self.unit_x = [bottom.center().x for bottom, _ in self.pads]
         taps = [tap.moved(db.DVector(x0, y0)) for tap in c.shapes_of(res, "tap")]
-        self.ring_y = grid(min(taps, key=lambda tap: tap.bottom).center().y)
-        self.ring_top_y = grid(max(taps, key=lambda tap: tap.top).center().y)
+        self.ring_y = kit.grid(min(taps, key=lambda tap: tap.bottom).center().y)
+        self.ring_top_y = kit.grid(max(taps, key=lambda tap: tap.top).center().y)
         self.east = x0 + box.right + EAST_MARGIN
 
     def string(self, row):
@@ -236,7 +231,7 @@ class TapString:
                 while any(abs(x - other) < 0.8 for other in avoid):
                     x += 1.0 if side else -1.0
                 pad = self.pads[index][side]
-                x, y = grid(x), grid(pad.center().y)
+                x, y = kit.grid(x), kit.grid(pad.center().y)
                 c.via("via1", x, y)
                 c.box("met2", x - WIRE / 2, self.tap_bus, x + WIRE / 2, y + WIRE / 2)
                 xs.setdefault(net, []).append(x)

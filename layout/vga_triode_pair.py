@@ -109,13 +109,8 @@ def unit_x(index, count):
     return (index - (count - 1) / 2) * UNIT_PITCH
 
 
-def grid(value):
-    """value snapped to the 5 nm grid"""
-    return round(value / 0.005) * 0.005
-
-
 def pad_y(length):
-    return grid(length / 2 + UNIT_PAD)
+    return kit.grid(length / 2 + UNIT_PAD)
 
 
 # -----------------------------------------------------------------------------
@@ -178,8 +173,8 @@ def tap_bar(canvas, x1, y1, x2, y2, implant, metal=True):
     start = -(count - 1) * 0.5 / 2
     for index in range(count):
         offset = start + index * 0.5
-        x = grid((x1 + x2) / 2 + (offset if horizontal else 0))
-        y = grid((y1 + y2) / 2 + (0 if horizontal else offset))
+        x = kit.grid((x1 + x2) / 2 + (offset if horizontal else 0))
+        y = kit.grid((y1 + y2) / 2 + (0 if horizontal else offset))
         canvas.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
         if metal:
             canvas.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
