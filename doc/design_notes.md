@@ -1207,9 +1207,10 @@ tt alone were read there alone.
 | image_rejection | dB |  | 32.0 to 59.7 |  |  |  |
 
 Drawing the core cost 0.6 MHz of bandwidth at tt and 1.7 deg of the
-differential loop's margin, and moved no other row by more than its last
-printed digit but the supply's reach to the output common mode, which fell
-from -26.9 to -29.4 dB at tt. The differential loop's least margin is
+differential loop's margin. At tt it also moved the gain's phase from -4.4
+to -4.7 deg, the CMFB loop's margin from 76.2 to 76.8 deg and the supply's
+reach to the output common mode from -26.9 to -29.4 dB, while the gain, the
+noise, the THD, the start-up and the power moved by less than 1 %. The differential loop's least margin is
 79.6 deg at ff_hot, code 0, crossing at 22.3 MHz. The closed-loop peaking
 of the extracted core alone at code 0 reads 0 dB at every corner
 (signoff/vga_diff_core.toml), with its -3 dB bandwidth at 12.5 to 30.1 MHz.
