@@ -270,7 +270,7 @@ value over the corners is given, with its corner.
 | -3 dB bandwidth | 5 MHz | 7.90 MHz | ss_cold | extracted | met |
 | -3 dB bandwidth of the assembled channel (own row) | 5 MHz | 7.90 MHz | ss_cold | extracted layout of the whole channel | met |
 | settling 1 us after a code change, through the register | 0.1 dB | 6.4e-6 dB | ss_cold | extracted | met |
-| static steps through the register | 1.6 to 2.4 dB | 1.812 dB (highest 1.983 dB) | ss_cold | extracted | met |
+| static steps through the register | 1.6 to 2.4 dB | 1.812 dB (highest 1.982 dB) | ss_cold | extracted | met |
 | phase margin, differential loop, every code | 55 deg | 79.6 deg | ff_hot, code 0 | probe copy, extracted op-amp and CMFB cell | met |
 | phase margin, CMFB loop | 55 deg | 76.2 deg | ss_cold | probe copy, extracted op-amp and CMFB cell | met |
 | phase margin, first-stage common-mode loop | 55 deg | 85.9 deg | ff_hot | probe copy of the op-amp's schematic | met |
