@@ -1322,7 +1322,11 @@ schematic blocks (section 15.4). The two drawn blocks' configurations took
 42 and 36 CPU seconds, and the two image-rejection benches about 100 and
 35 CPU seconds at tt with their 30 pairs. The whole run took fewer CPU
 seconds than that of 0a45773 (5,117) with two configurations and two benches
-more; the cause was not looked into.
+more; the cause was not looked into. A second run on a clean clone of c3830a6,
+whose changes after a90e287 leave every deck and every layout the same,
+ended the same way in 11 min 28 s and 4,585 CPU seconds, and every value
+that signoff wrote in its eight configurations read the same as in the run
+of a90e287.
 
 ### 16.8 Phase margin of the single-ended loops at the crossings (RV9)
 
