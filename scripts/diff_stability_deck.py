@@ -11,7 +11,7 @@ Usage: python3 scripts/diff_stability_deck.py [--stage1] > DECK
 import sys
 from pathlib import Path
 
-from stability_deck import renamer, subckt
+from stability_deck import cut_copy, renamer, subckt
 
 ROOT = Path(__file__).resolve().parent.parent
 OPAMP = ROOT / "spice" / "vga_fdopamp.spice"
@@ -27,57 +27,21 @@ STAGE1_CUT = {"xrm2": (2,), "xrm4": (2,)}
 PROBES = {"outp_drive": "pxp", "outn_drive": "pxn", "cmc_drive": "pxc", "ncm_drive": "pxm"}
 
 
-def probe_copy(path, cell, name, cuts=None, swap=None):
-    """Copies a subcircuit under a new name, with the nodes at the given
-    token indexes of each instance in cuts moved to NODE_drive and both ends
-    brought out as ports. swap = (instance, cell, nodes) calls another cell
-    with extra nodes."""
-    cuts = cuts or {}
-    ports, body = subckt(path, cell)
-    extra, found = [], set()
-
-    def bring_out(node):
-        if node not in ports + extra:
-            extra.append(node)
-
-    for tokens in body:
-        instance = tokens[0].lower()
-        for index in cuts.get(instance, ()):
-            node = tokens[index]
-            tokens[index] = f"{node}_drive"
-            bring_out(f"{node}_drive")
-            bring_out(node)
-            found.add(instance)
-        if swap and instance == swap[0]:
-            tokens[-1:] = swap[2] + [swap[1]]
-            for node in swap[2]:
-                bring_out(node)
-            found.add(instance)
-
-    missing = set(cuts) | ({swap[0]} if swap else set())
-    if missing - found:
-        raise SystemExit(f"{path.name}: {cell} has no instance {' '.join(sorted(missing - found))}")
-    text = [f".subckt {name} {' '.join(ports + extra)}"]
-    text += [" ".join(tokens) for tokens in body]
-    text.append(f".ends {name}")
-    return ports, extra, text
-
-
 def deck(stage1=False):
     if stage1:
-        _, opamp_extra, opamp_text = probe_copy(
+        _, opamp_extra, opamp_text = cut_copy(
             OPAMP, "vga_fdopamp", "vga_fdopamp_probe", cuts=STAGE1_CUT)
-        _, core_extra, core_text = probe_copy(
+        _, core_extra, core_text = cut_copy(
             CORE, "vga_diff_core", "vga_diff_core_probe",
             swap=("xamp", "vga_fdopamp_probe", opamp_extra))
         copies = opamp_text + [""] + core_text
         probes = {"ncm_drive": PROBES["ncm_drive"]}
     else:
-        _, core_extra, core_text = probe_copy(
+        _, core_extra, core_text = cut_copy(
             CORE, "vga_diff_core", "vga_diff_core_probe", cuts=DIFFERENTIAL_CUT)
         copies = core_text
         probes = {node: probe for node, probe in PROBES.items() if node != "ncm_drive"}
-    ports, channel_extra, channel_text = probe_copy(
+    ports, channel_extra, channel_text = cut_copy(
         CHANNEL, "vga_diff_channel", "vga_diff_channel_probe",
         swap=("xcore", "vga_diff_core_probe", core_extra))
     top = renamer("", ports + channel_extra, probes)

@@ -41,30 +41,48 @@ def subckt(path, name):
     return lines[start].split()[2:], [line.split() for line in lines[start + 1:end]]
 
 
-def probe_copy(path, cell, name, breaks=(), swap=None):
-    """Copies a subcircuit under a new name, with the outputs of the op-amps
-    in breaks moved to NODE_drive and both ends of each brought out as ports.
-    swap = (instance, cell, nodes) calls another cell with extra nodes."""
+def cut_copy(path, cell, name, cuts=None, swap=None):
+    """Copies a subcircuit under a new name, with the nodes at the given
+    token indexes of each instance in cuts moved to NODE_drive and both ends
+    brought out as ports. swap = (instance, cell, nodes) calls another cell
+    with extra nodes. Returns the ports, the nodes brought out and the text."""
+    cuts = cuts or {}
     ports, body = subckt(path, cell)
-    extra, loops, found = [], [], set()
+    extra, found = [], set()
+
+    def bring_out(node):
+        if node not in ports + extra:
+            extra.append(node)
+
     for tokens in body:
         instance = tokens[0].lower()
-        if instance in breaks:
-            node = tokens[OUTPUT_PIN]
-            tokens[OUTPUT_PIN] = f"{node}_drive"
-            extra += [f"{node}_drive"] + ([] if node in ports + extra else [node])
-            loops.append((int(instance[2:]), node))
+        for index in cuts.get(instance, ()):
+            node = tokens[index]
+            tokens[index] = f"{node}_drive"
+            bring_out(f"{node}_drive")
+            bring_out(node)
             found.add(instance)
         if swap and instance == swap[0]:
             tokens[-1:] = swap[2] + [swap[1]]
-            extra += [node for node in swap[2] if node not in ports + extra]
+            for node in swap[2]:
+                bring_out(node)
             found.add(instance)
-    missing = set(breaks) | ({swap[0]} if swap else set())
+
+    missing = set(cuts) | ({swap[0]} if swap else set())
     if missing - found:
         raise SystemExit(f"{path.name}: {cell} has no instance {' '.join(sorted(missing - found))}")
     text = [f".subckt {name} {' '.join(ports + extra)}"]
     text += [" ".join(tokens) for tokens in body]
     text.append(f".ends {name}")
+    return ports, extra, text
+
+
+def probe_copy(path, cell, name, breaks=(), swap=None):
+    """A cut copy with the outputs of the op-amps in breaks moved to
+    NODE_drive; returns its ports, its loops as (number, output) and its text."""
+    ports, extra, text = cut_copy(path, cell, name, {inst: (OUTPUT_PIN,) for inst in breaks}, swap)
+    loops = [(int(tokens[0][2:]), tokens[OUTPUT_PIN]) for tokens in subckt(path, cell)[1]
+             if tokens[0].lower() in breaks]
     return ports + extra, loops, text
 
 
