@@ -145,12 +145,14 @@ so.
 
 The single-ended channel does not reach the 30 dB stretch row on the image
 rejection of an I/Q pair: its worst pair of 30 reads 19.2 to 21.7 dB over
-the corners, always at code 0. There Vc is 25 mV, so the channel's offset
+the corners, always at code 0 (`signoff sim signoff/embvga.toml iq --corner
+C --samples 30`, commit c9a815e, extracted). The row stands in
+signoff/pending with its figures. There Vc is 25 mV, so the channel's offset
 on Vc of about 1 mV sigma gives a gain match of about 0.6 dB sigma, and A3
 subtracts the large outputs of A1 and A2, so any difference between their
 loops' phases reaches the output magnified by G1/(G1 - G2), 2 to 3 deg
-sigma. The differential channel reaches 30.7 dB or more (section 3), and
-doc/design_notes.md, section 16.5, gives both at every corner.
+sigma. The differential channel reaches 30.7 dB or more in the same runs (section
+3), and doc/design_notes.md, section 16.5, gives both at every corner.
 
 The same run's other configurations ended SIGNOFF PASS with no DRC error in
 the kit's KLayout deck or in Magic's rules and an LVS match for every drawn
@@ -170,7 +172,8 @@ layout (LVS). Figures at the crossings are in doc/design_notes.md, sections
 10, 14.4 and 16.6. The op-amp cell's zero resistors went from 1 to 1.5 kohm
 in this run's commits, which raised the least phase margin at the crossings
 from 55.25 to 66.55 deg and lowered the bandwidth at code 10 by 12 to 17 %
-(design notes, section 16.8).
+(signoff sim of the stability, ac and noise benches at every corner and
+crossing before and after, extracted, design notes section 16.8).
 
 ## 3 Differential channel
 
@@ -230,7 +233,9 @@ The quad is one common-centroid array of four rows of eight fingers of
 two R and the two CMFB sense strings are interdigitated with end dummies,
 the op-amp's input pair and the error amplifier's pair are cross-coupled,
 and the virtual grounds xa and xb, like the outputs, are routed as equal
-pairs. doc/vga_diff_channel_layout.png shows the assembled channel.
+pairs. The sizes in the diagram are the drawn cells' bounding boxes from
+`make layout` (commit a90e287). doc/vga_diff_channel_layout.png shows the
+assembled channel.
 
 ![assembled differential channel](doc/vga_diff_channel_layout.png)
 
@@ -297,8 +302,9 @@ KLayout deck and Magic's rules, LVS and their rows in the same run.
 
 A pair of differential channels allows at least 30.7 dB of image rejection
 over 30 pairs at every corner (ss_cold), against 19.2 dB for the
-single-ended channel (ff_hot), both at code 0 (doc/design_notes.md, section
-16.5). The quad subtracts at its virtual grounds with fingers of 6.25/5, so
+single-ended channel (ff_hot), both at code 0 (`signoff sim CONFIG iq
+--corner C --samples 30` on both configurations, commit c9a815e, extracted,
+doc/design_notes.md section 16.5). The quad subtracts at its virtual grounds with fingers of 6.25/5, so
 its offset on Vc is a third of the single-ended pair's, and its one op-amp
 carries only the difference current. Figures at the crossings are in
 doc/design_notes.md, sections 15.3 and 16.6. The channel has no model yet,
@@ -310,8 +316,10 @@ The project needs the `signoff` command, the project's tested sign-off tool,
 with ngspice, Yosys, Icarus Verilog, Magic, Netgen and KLayout on the PATH and
 the SKY130 PDK under PDK_ROOT. Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which
-lists every row not yet met and every part not yet built. The list is empty
-now, since every row, part and planted fault of the specification is built.
+lists every row not yet met and every part not yet built. Every row, part
+and planted fault of the specification is built, and the list holds one row:
+the single-ended channel's image rejection of an I/Q pair, a stretch row of
+the project's own that gates nothing.
 
 Every bench of both channels side by side at the typical corner, without
 the mismatch samples, ending with a table of rows, limits, figures and
