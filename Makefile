@@ -278,51 +278,165 @@ DATASHEET_PSRR     := psrr_db_c10,psrr_db_c0,supply_gain_db_c10,supply_gain_db_c
 DATASHEET_POWER    := $(foreach corner,$(DATASHEET_CORNERS),signoff/embvga.toml:$(corner)) \
                       $(foreach corner,$(CROSSINGS),benches/crossings.toml:$(corner))
 
+# differential channel, whose folders and tables start with diff_
+DIFF_DATASHEET_CONFIG := benches/diff_datasheet.toml
+DIFF_DATASHEET_ZCM    := zcm_ohm_c10_100k,zcm_deg_c10_100k,zcm_ohm_c10_1meg,zcm_deg_c10_1meg,cm_gain_db_c10_100k,cm_gain_db_c10_1meg
+DIFF_DATASHEET_IIP3   := iip3_dbv_c{code}_50mv,iip3_dbm_c{code}_50mv,im3_dbc_c{code}_50mv,iip3_dbv_c{code}_25mv,iip3_dbm_c{code}_25mv,im3_dbc_c{code}_25mv,im3_low_slope_c{code},im3_high_slope_c{code}
+DIFF_DATASHEET_PSRR   := psrr_db_c10:min,psrr_db_c0:min,supply_gain_db_c10:max,supply_gain_db_c0:max,supply_cm_db_c10:max,supply_cm_db_c0:max
+DIFF_DATASHEET_POWER  := $(foreach corner,$(DATASHEET_CORNERS) $(CROSSINGS),$(DIFF_DATASHEET_CONFIG):$(corner))
+
+# both channels; make zin DATASHEET_CHANNELS=diff runs one
+DATASHEET_CHANNELS ?= single diff
+datasheet_single   := $(filter single,$(DATASHEET_CHANNELS))
+datasheet_diff     := $(filter diff,$(DATASHEET_CHANNELS))
+
 # Runs bench $(1) from each config:corner of $(2), two at a time, keeping each
-# run's log and exit status beside its folder. The table script reads both and
-# fails on a run that failed.
+# run's log and exit status beside its folder, named $(3)BENCH-CORNER, with
+# options $(4) to signoff sim. The table script reads both and fails on a run
+# that failed.
 define datasheet_runs
 	@mkdir -p $(DATASHEET_DIR)
-	@for run in $(2); do echo "$${run%:*} $(1) $${run##*:}"; done > $(DATASHEET_DIR)/$(1).runs
-	@xargs -P 2 -L 1 sh -c 'rm -rf $(DATASHEET_DIR)/$$1-$$2 $(DATASHEET_DIR)/$$1-$$2.rc; \
-	  signoff sim $$0 $$1 -j 1 --corner $$2 --out $(DATASHEET_DIR)/$$1-$$2 \
-	  > $(DATASHEET_DIR)/$$1-$$2.log 2>&1; echo $$? > $(DATASHEET_DIR)/$$1-$$2.rc' \
-	  < $(DATASHEET_DIR)/$(1).runs
-	@while read config bench corner; do cat $(DATASHEET_DIR)/$$bench-$$corner.log; done \
-	  < $(DATASHEET_DIR)/$(1).runs
+	@for run in $(2); do echo "$${run%:*} $(1) $${run##*:}"; done > $(DATASHEET_DIR)/$(3)$(1).runs
+	@xargs -P 2 -L 1 sh -c 'rm -rf $(DATASHEET_DIR)/$(3)$$1-$$2 $(DATASHEET_DIR)/$(3)$$1-$$2.rc; \
+	  signoff sim $$0 $$1 -j 1 --corner $$2 $(4) --out $(DATASHEET_DIR)/$(3)$$1-$$2 \
+	  > $(DATASHEET_DIR)/$(3)$$1-$$2.log 2>&1; echo $$? > $(DATASHEET_DIR)/$(3)$$1-$$2.rc' \
+	  < $(DATASHEET_DIR)/$(3)$(1).runs
+	@while read config bench corner; do cat $(DATASHEET_DIR)/$(3)$$bench-$$corner.log; done \
+	  < $(DATASHEET_DIR)/$(3)$(1).runs
 endef
 
-datasheet_folders = $(foreach run,$(2),$(DATASHEET_DIR)/$(1)-$(lastword $(subst :, ,$(run))))
+datasheet_folders = $(foreach run,$(2),$(DATASHEET_DIR)/$(3)$(1)-$(lastword $(subst :, ,$(run))))
 
-# input impedance and gain from the pin and from 50 ohm, codes 0 to 10
+# input impedance and gain from the pin and from 50 ohm, codes 0 to 10, with
+# the differential channel's common-mode impedance at code 10
 zin: rtl netlists
+ifneq ($(datasheet_single),)
 	$(call datasheet_runs,zin,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
-	@$(DATASHEET_TABLE) zin $(call datasheet_folders,zin,$(DATASHEET_CORNERS)) \
-	  --figures "$(DATASHEET_ZIN)" --codes 0-10 \
-	  > $(DATASHEET_DIR)/zin.md; status=$$?; cat $(DATASHEET_DIR)/zin.md; exit $$status
+endif
+ifneq ($(datasheet_diff),)
+	$(call datasheet_runs,zin,$(addprefix $(DIFF_DATASHEET_CONFIG):,$(DATASHEET_CORNERS)),diff_)
+endif
+	@status=0; \
+	if [ -n "$(datasheet_single)" ]; then \
+	  $(DATASHEET_TABLE) zin $(call datasheet_folders,zin,$(DATASHEET_CORNERS)) \
+	    --figures "$(DATASHEET_ZIN)" --codes 0-10 > $(DATASHEET_DIR)/zin.md || status=1; \
+	  cat $(DATASHEET_DIR)/zin.md; fi; \
+	if [ -n "$(datasheet_diff)" ]; then \
+	  { $(DATASHEET_TABLE) zin $(call datasheet_folders,zin,$(DATASHEET_CORNERS),diff_) \
+	      --figures "$(DATASHEET_ZIN)" --codes 0-10 || status=1; \
+	    $(DATASHEET_TABLE) zin $(call datasheet_folders,zin,$(DATASHEET_CORNERS),diff_) \
+	      --figures "$(DIFF_DATASHEET_ZCM)" || status=1; \
+	  } > $(DATASHEET_DIR)/diff_zin.md; cat $(DATASHEET_DIR)/diff_zin.md; fi; \
+	exit $$status
 
 # two-tone intercept at codes 10 and 0, two tone levels each
 iip3: rtl netlists
+ifneq ($(datasheet_single),)
 	$(call datasheet_runs,iip3,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
-	@$(DATASHEET_TABLE) iip3 $(call datasheet_folders,iip3,$(DATASHEET_CORNERS)) \
-	  --figures "$(DATASHEET_IIP3)" \
-	  > $(DATASHEET_DIR)/iip3.md; status=$$?; cat $(DATASHEET_DIR)/iip3.md; exit $$status
+endif
+ifneq ($(datasheet_diff),)
+	$(call datasheet_runs,iip3,$(addprefix $(DIFF_DATASHEET_CONFIG):,$(DATASHEET_CORNERS)),diff_)
+endif
+	@status=0; \
+	if [ -n "$(datasheet_single)" ]; then \
+	  $(DATASHEET_TABLE) iip3 $(call datasheet_folders,iip3,$(DATASHEET_CORNERS)) \
+	    --figures "$(DATASHEET_IIP3)" > $(DATASHEET_DIR)/iip3.md || status=1; \
+	  cat $(DATASHEET_DIR)/iip3.md; fi; \
+	if [ -n "$(datasheet_diff)" ]; then \
+	  { for code in 10 0; do \
+	      echo; echo "Code $$code, tones at 0.9 and 1.1 MHz, read differentially at the pins."; \
+	      $(DATASHEET_TABLE) iip3 $(call datasheet_folders,iip3,$(DATASHEET_CORNERS),diff_) \
+	        --figures "$$(echo '$(DIFF_DATASHEET_IIP3)' | sed "s/{code}/$$code/g")" || status=1; \
+	    done; } > $(DATASHEET_DIR)/diff_iip3.md; cat $(DATASHEET_DIR)/diff_iip3.md; fi; \
+	exit $$status
 
 # supply rejection at 1 MHz, codes 10 and 0
+# The differential channel rejects the supply perfectly at nominal, so its
+# table comes from 30 mismatch samples at each corner. Its rows are judged at
+# every corner named, so a run that misses one still counts here when every
+# row was measured.
 psrr: rtl netlists
+ifneq ($(datasheet_single),)
 	$(call datasheet_runs,psrr,$(addprefix $(DATASHEET_CONFIG):,$(DATASHEET_CORNERS)))
-	@$(DATASHEET_TABLE) psrr $(call datasheet_folders,psrr,$(DATASHEET_CORNERS)) \
-	  --figures "$(DATASHEET_PSRR)" \
-	  > $(DATASHEET_DIR)/psrr.md; status=$$?; cat $(DATASHEET_DIR)/psrr.md; exit $$status
+endif
+ifneq ($(datasheet_diff),)
+	$(call datasheet_runs,psrr,$(addprefix $(DIFF_DATASHEET_CONFIG):,$(DATASHEET_CORNERS)),diff_,--samples 30)
+endif
+	@status=0; \
+	if [ -n "$(datasheet_single)" ]; then \
+	  $(DATASHEET_TABLE) psrr $(call datasheet_folders,psrr,$(DATASHEET_CORNERS)) \
+	    --figures "$(DATASHEET_PSRR)" > $(DATASHEET_DIR)/psrr.md || status=1; \
+	  cat $(DATASHEET_DIR)/psrr.md; fi; \
+	if [ -n "$(datasheet_diff)" ]; then \
+	  $(DATASHEET_TABLE) psrr $(call datasheet_folders,psrr,$(DATASHEET_CORNERS),diff_) \
+	    --samples 30 --figures "$(DIFF_DATASHEET_PSRR)" --rows psrr,psrr_cm \
+	    > $(DATASHEET_DIR)/diff_psrr.md || status=1; \
+	  cat $(DATASHEET_DIR)/diff_psrr.md; fi; \
+	exit $$status
 
 # channel power at every corner and crossing
 # The channel bench's rows are judged at every corner named, so a run that
-# misses one still counts here when every row was measured.
+# misses one still counts here when every row was measured. The differential
+# channel's power at code 10 is the thd bench's, judged the same way, and its
+# power bench repeats that drive at code 0.
 power: rtl netlists
+ifneq ($(datasheet_single),)
 	$(call datasheet_runs,channel,$(DATASHEET_POWER))
-	@$(DATASHEET_TABLE) channel $(call datasheet_folders,channel,$(DATASHEET_POWER)) \
-	  --figures power_mw --rows channel_gain,channel_span,power \
-	  > $(DATASHEET_DIR)/power.md; status=$$?; cat $(DATASHEET_DIR)/power.md; exit $$status
+endif
+ifneq ($(datasheet_diff),)
+	$(call datasheet_runs,thd,$(DIFF_DATASHEET_POWER),diff_)
+	$(call datasheet_runs,power,$(DIFF_DATASHEET_POWER),diff_)
+endif
+	@status=0; \
+	if [ -n "$(datasheet_single)" ]; then \
+	  $(DATASHEET_TABLE) channel $(call datasheet_folders,channel,$(DATASHEET_POWER)) \
+	    --figures power_mw --rows channel_gain,channel_span,power > $(DATASHEET_DIR)/power.md || status=1; \
+	  cat $(DATASHEET_DIR)/power.md; fi; \
+	if [ -n "$(datasheet_diff)" ]; then \
+	  { echo; echo "Code 10, from the thd bench, 100 mV peak differential at 1 MHz."; \
+	    $(DATASHEET_TABLE) thd $(call datasheet_folders,thd,$(DIFF_DATASHEET_POWER),diff_) \
+	      --figures power_mw --rows thd,gain_phase,power || status=1; \
+	    echo; echo "Code 0, from the power bench, with the same drive."; \
+	    $(DATASHEET_TABLE) power $(call datasheet_folders,power,$(DIFF_DATASHEET_POWER),diff_) \
+	      --figures power_mw_c0,pin_pk_mv_c0 || status=1; \
+	  } > $(DATASHEET_DIR)/diff_power.md; cat $(DATASHEET_DIR)/diff_power.md; fi; \
+	exit $$status
+
+# ---------------------------------------------------------------------------
+# Input range
+# ---------------------------------------------------------------------------
+
+.PHONY: range
+
+RANGE_DIR     := $(BUILD)/range
+RANGE_CONFIGS := benches/thd_level.toml benches/diff_thd_level.toml
+RANGE_CORNERS := tt ss_cold ss_hot ff_hot
+RANGE_FIGURES := level_1pct_mv_c0,level_1pct_mv_c5,level_1pct_mv_c10
+RANGE_TABLE   := $(PYTHON) scripts/datasheet_table.py thd_level --figures "$(RANGE_FIGURES)"
+
+# THD against input level at codes 0, 5 and 10, both channels at every
+# corner, two runs at a time, with a table of the level at 1 % THD and a
+# plot of the typical sweeps; not part of CI
+range: rtl netlists
+	@mkdir -p $(RANGE_DIR)
+	@for config in $(RANGE_CONFIGS); do for corner in $(RANGE_CORNERS); do \
+	  echo "$$config $$corner $$(basename $$config .toml)-$$corner"; \
+	done; done > $(RANGE_DIR)/runs
+	@xargs -P 2 -L 1 sh -c 'rm -rf $(RANGE_DIR)/$$2 $(RANGE_DIR)/$$2.rc; \
+	  signoff sim $$0 thd_level -j 1 --corner $$1 --out $(RANGE_DIR)/$$2 \
+	  > $(RANGE_DIR)/$$2.log 2>&1; echo $$? > $(RANGE_DIR)/$$2.rc' \
+	  < $(RANGE_DIR)/runs
+	@while read config corner name; do cat $(RANGE_DIR)/$$name.log; done < $(RANGE_DIR)/runs
+	@status=0; \
+	{ echo "Input level at 1 % THD, 1 MHz, in mV peak at pin in, single-ended channel."; \
+	  $(RANGE_TABLE) $(RANGE_CORNERS:%=$(RANGE_DIR)/thd_level-%) || status=1; echo; \
+	  echo "Input level at 1 % THD, 1 MHz, in mV peak differential at the pins, differential channel."; \
+	  $(RANGE_TABLE) $(RANGE_CORNERS:%=$(RANGE_DIR)/diff_thd_level-%) || status=1; \
+	} > $(RANGE_DIR)/range.md; \
+	cat $(RANGE_DIR)/range.md; \
+	$(PYTHON) scripts/range_plot.py $(RANGE_DIR)/thd_level-tt $(RANGE_DIR)/diff_thd_level-tt \
+	  doc/thd_vs_level.png || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Model sweeps
