@@ -444,32 +444,39 @@ range: rtl netlists
 
 .PHONY: sweep nf delta
 
-MODEL_CONFIG := benches/model.toml
-SWEEP_TEMPS  := -40,-15,10,35,60,85
+MODEL_CONFIG      := benches/model.toml
+DIFF_MODEL_CONFIG := benches/diff_model.toml
+SWEEP_TEMPS       := -40,-15,10,35,60,85
 
-# gain at every code from -40 to 85 C, block simulations at each temperature;
-# the plots need matplotlib in PYTHON
+# gain at every code from -40 to 85 C, block simulations at each temperature,
+# for both channels; the plots need matplotlib in PYTHON
 sweep: rtl netlists
-	rm -rf $(BUILD)/sweep
+	rm -rf $(BUILD)/sweep $(BUILD)/sweep_diff
 	signoff sim $(MODEL_CONFIG) model_sweep --corner tt --at temp=$(SWEEP_TEMPS) -j 2 --out $(BUILD)/sweep
-	$(PYTHON) scripts/model_plots.py sweep $(BUILD)/sweep doc/gain_vs_code.png
+	signoff sim $(DIFF_MODEL_CONFIG) model_sweep --corner tt --at temp=$(SWEEP_TEMPS) -j 2 --out $(BUILD)/sweep_diff
+	$(PYTHON) scripts/model_plots.py sweep $(BUILD)/sweep $(BUILD)/sweep_diff doc/gain_vs_code.png
 
-# noise figure from 50 ohm against gain, with the channel's at codes 0, 5, 10
+# noise figure from 50 ohm against gain, with each channel's at codes 0, 5, 10
 nf: rtl netlists
-	rm -rf $(BUILD)/nf
+	rm -rf $(BUILD)/nf $(BUILD)/nf_diff
 	signoff sim $(MODEL_CONFIG) model_nf --corner tt -j 1 --out $(BUILD)/nf
-	$(PYTHON) scripts/model_plots.py nf $(BUILD)/nf doc/nf_vs_gain.png
+	signoff sim $(DIFF_MODEL_CONFIG) model_nf --corner tt -j 1 --out $(BUILD)/nf_diff
+	$(PYTHON) scripts/model_plots.py nf $(BUILD)/nf $(BUILD)/nf_diff doc/nf_vs_gain.png
 
 # the mismatch terms of the first step, 30 fixed-seed samples at each corner
 DELTA_CORNERS := tt ss_cold ss_hot ff_hot
 
 delta: rtl netlists
-	rm -rf $(addprefix $(BUILD)/delta/,$(DELTA_CORNERS))
+	rm -rf $(addprefix $(BUILD)/delta/,$(DELTA_CORNERS)) $(addprefix $(BUILD)/delta_diff/,$(DELTA_CORNERS))
+	mkdir -p $(BUILD)/delta $(BUILD)/delta_diff
 	for corner in $(DELTA_CORNERS); do \
 	  signoff sim $(MODEL_CONFIG) model_delta --corner $$corner --samples 30 -j 4 \
 	    --out $(BUILD)/delta/$$corner > $(BUILD)/delta/$$corner.log 2>&1 || exit 1; \
+	  signoff sim $(DIFF_MODEL_CONFIG) model_delta --corner $$corner --samples 30 -j 4 \
+	    --out $(BUILD)/delta_diff/$$corner > $(BUILD)/delta_diff/$$corner.log 2>&1 || exit 1; \
 	done
 	$(PYTHON) scripts/model_plots.py delta $(addprefix $(BUILD)/delta/,$(DELTA_CORNERS))
+	$(PYTHON) scripts/model_plots.py diff_delta $(addprefix $(BUILD)/delta_diff/,$(DELTA_CORNERS))
 
 # ---------------------------------------------------------------------------
 # Merged netlists against Magic's own

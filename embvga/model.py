@@ -441,3 +441,317 @@ def distortion_figures(channel, code=10, amplitude=THD_AMPLITUDE, frequency=THD_
 
     figures = distortion(time, VOCM + out, frequency, cycles=cycles)
     return {"hd2_pct": figures["hd2_pct"], "hd3_pct": figures["hd3_pct"], "thd_pct": figures["thd_pct"]}
+
+
+# =============================================================================
+# Differential channel
+# =============================================================================
+# The quad's four devices Ma to Md meet at two virtual grounds xa and xb,
+# each closed by Zf = R || Cf to the opposite output of one fully
+# differential op-amp. Nodes inp, inn, xa and xb are solved with the
+# op-amp's outputs as ideal sources, outp - outn = A (xa - xb) and their
+# common mode held still by the CMFB.
+
+QUAD = ("a", "b", "c", "d")
+# (drain pin, gate, virtual ground) of each device
+QUAD_WIRING = {"a": ("inp", "vgc", "xa"), "b": ("inp", "vg2", "xb"),
+               "c": ("inn", "vg2", "xa"), "d": ("inn", "vgc", "xb")}
+NODES = ("inp", "inn", "xa", "xb", "outp", "outn")
+DIFF_AMPLITUDE = 0.1         # peak differential at the pins
+MATCH_CODES = (0, 10)
+
+
+@dataclass(frozen=True)
+class DiffChannel:
+    """Parameters of the differential channel's blocks at one corner."""
+
+    quad: tuple              # Triode of Ma, Mb, Mc and Md
+    vgc: tuple               # gate of Ma and Md at each code, V
+    vg2: float               # gate of Mb and Mc, V
+    ra: float                # xa to outn
+    rb: float                # xb to outp
+    cf: float                # across each R, F
+    amp: OpAmp               # differential open-loop gain and en
+    temperature: float       # K
+    swing: tuple = ()        # (vod V, A(1 MHz) complex V/V) of the op-amp, for distortion
+    ground: float = VCM      # DC level of the virtual grounds
+
+    def device(self, name):
+        return self.quad[QUAD.index(name)]
+
+    def gate(self, name, code):
+        return self.vgc[code] if QUAD_WIRING[name][1] == "vgc" else self.vg2
+
+
+def quad_conductances(channel, code):
+    """Small-signal conductance of each device, source at the virtual ground."""
+    return {name: float(channel.device(name).conductance(channel.gate(name, code) - channel.ground))
+            for name in QUAD}
+
+
+def _solve(channel, code, frequency, pins=None, source_ohm=SOURCE_OHM, injected=None, amp_noise=0.0):
+    """Node voltages for a drive at the pins and currents injected at nodes.
+
+    pins = (vinp, vinn) holds the pins at those voltages; otherwise each pin
+    sees source_ohm to ground. injected maps a node to a current into it.
+    amp_noise is a voltage in series with the op-amp's input.
+    """
+    index = {node: number for number, node in enumerate(NODES)}
+    matrix = np.zeros((6, 6), dtype=complex)
+    right = np.zeros(6, dtype=complex)
+    omega = 2 * np.pi * frequency
+    conductance = quad_conductances(channel, code)
+
+    def branch(node, other, admittance):
+        row = index[node]
+        matrix[row, row] += admittance
+        matrix[row, index[other]] -= admittance
+
+    for name in QUAD:
+        pin, _, ground = QUAD_WIRING[name]
+        branch(pin, ground, conductance[name])
+        branch(ground, pin, conductance[name])
+    branch("xa", "outn", 1 / channel.ra + 1j * omega * channel.cf)
+    branch("xb", "outp", 1 / channel.rb + 1j * omega * channel.cf)
+    for node, current in (injected or {}).items():
+        if node not in ("inp", "inn", "xa", "xb"):
+            raise ModelError(f"no current can be injected at {node}, which the op-amp drives")
+        right[index[node]] += current
+
+    for row, pin in enumerate(("inp", "inn")):
+        if pins is None:
+            matrix[row, row] += 1 / source_ohm
+        else:
+            matrix[row, :] = 0
+            matrix[row, row] = 1
+            right[row] = pins[row]
+
+    # op-amp, differential, and its common mode held by the CMFB
+    gain = channel.amp.response(frequency)
+    matrix[4, [4, 5, 2, 3]] = (1, -1, -gain, gain)
+    right[4] = gain * amp_noise
+    matrix[5, [4, 5]] = (1, 1)
+    return dict(zip(NODES, np.linalg.solve(matrix, right)))
+
+
+def diff_gain(channel, code, frequency=GAIN_FREQUENCY):
+    """Complex gain from v(inp) - v(inn) to v(outp) - v(outn)."""
+    nodes = _solve(channel, code, frequency, pins=(0.5, -0.5))
+    return nodes["outp"] - nodes["outn"]
+
+
+def diff_gain_db(channel, code, frequency=GAIN_FREQUENCY):
+    return 20 * np.log10(abs(diff_gain(channel, code, frequency)))
+
+
+def diff_input_impedance(channel, code, frequency=GAIN_FREQUENCY):
+    """Impedance of one pin under an antiphase drive, half the differential one."""
+    nodes = _solve(channel, code, frequency, pins=(0.5, -0.5))
+    conductance = quad_conductances(channel, code)
+    current = sum(conductance[name] * (0.5 - nodes[QUAD_WIRING[name][2]])
+                  for name in QUAD if QUAD_WIRING[name][0] == "inp")
+    return 0.5 / current
+
+
+def diff_noise_shares(channel, code=10, frequency=NOISE_FREQUENCY, source_ohm=SOURCE_OHM):
+    """Noise density of each block referred to the pins in V/rtHz, and the total.
+
+    Each pin sees source_ohm, noiseless. Every device and R is carried to
+    the outputs as a current into its nodes, and the op-amp's en in series
+    with its input. The quad's channel noise at vds = 0 is 4kT G.
+    """
+    four_kt = 4 * BOLTZMANN * channel.temperature
+    conductance = quad_conductances(channel, code)
+
+    def output(injected=None, amp_noise=0.0):
+        nodes = _solve(channel, code, frequency, source_ohm=source_ohm, injected=injected, amp_noise=amp_noise)
+        return nodes["outp"] - nodes["outn"]
+
+    power = {"quad": 0.0, "r": 0.0, "opamp": 0.0}
+    for name in QUAD:
+        pin, _, ground = QUAD_WIRING[name]
+        power["quad"] += four_kt * conductance[name] * abs(output({pin: -1.0, ground: 1.0})) ** 2
+    power["r"] = four_kt * (abs(output({"xa": 1.0})) ** 2 / channel.ra + abs(output({"xb": 1.0})) ** 2 / channel.rb)
+    power["opamp"] = channel.amp.noise ** 2 * abs(output(amp_noise=1.0)) ** 2
+    reference = abs(diff_gain(channel, code, frequency))
+    shares = {block: np.sqrt(value) / reference for block, value in power.items()}
+    shares["total"] = np.sqrt(sum(power.values())) / reference
+    return shares
+
+
+def diff_noise_figure_db(channel, code, frequency=NOISE_FREQUENCY, source_ohm=SOURCE_OHM):
+    """Noise figure from a source of source_ohm on each pin, both sources noisy."""
+    four_kt = 4 * BOLTZMANN * channel.temperature
+
+    def output(injected):
+        nodes = _solve(channel, code, frequency, source_ohm=source_ohm, injected=injected)
+        return nodes["outp"] - nodes["outn"]
+
+    sources = four_kt / source_ohm * (abs(output({"inp": 1.0})) ** 2 + abs(output({"inn": 1.0})) ** 2)
+    channel_power = (diff_noise_shares(channel, code, frequency, source_ohm)["total"]
+                     * abs(diff_gain(channel, code, frequency))) ** 2
+    return 10 * np.log10(1 + channel_power / sources)
+
+
+# -----------------------------------------------------------------------------
+# Differential distortion
+# -----------------------------------------------------------------------------
+
+def fit_quad_drive(devices, gates, drive, currents):
+    """eta and abulk, shared by the devices, from their currents with the drain at vcm + drive.
+
+    The source stays at vcm, as each device of the quad sees its virtual
+    ground, and currents holds one array a device at its own gate voltage.
+    """
+    drive = np.asarray(drive, dtype=float)
+    currents = [np.asarray(current, dtype=float) for current in currents]
+    if drive.ndim != 1 or drive.size < 9 or np.any(np.diff(drive) <= 0):
+        raise ModelError("the drive sweep needs at least nine rising points")
+    if len(devices) != len(gates) or len(devices) != len(currents):
+        raise ModelError("one gate voltage and one current sweep a device")
+    if any(current.shape != drive.shape or not np.all(np.isfinite(current)) for current in currents):
+        raise ModelError("a current sweep does not match the drive or is not finite")
+    scale = max(np.max(np.abs(current)) for current in currents)
+
+    def residual(parameters):
+        eta, abulk = parameters
+        return np.concatenate([
+            (replace(device, eta=eta, abulk=abulk).current(gate, VCM + drive, VCM) - current) / scale
+            for device, gate, current in zip(devices, gates, currents)])
+
+    result = least_squares(residual, (0.0, 1.0))
+    if not result.success:
+        raise ModelError(f"the drive fit did not converge: {result.message}")
+    worst = np.max(np.abs(residual(result.x)))
+    if worst > 0.01:
+        raise ModelError(f"the drive fit misses a point by {100 * worst:.2f} % of full scale")
+    eta, abulk = result.x
+    return [replace(device, eta=eta, abulk=abulk) for device in devices], worst
+
+
+def _diff_swing_error(channel, level, noise_gain):
+    """|1 / (1 + noise_gain / A)| at a differential output level, from A(1 MHz) against level."""
+    if len(channel.swing) < 3:
+        raise ModelError("no op-amp swing data")
+    levels = np.array([level for level, _ in channel.swing], dtype=float)
+    amplitudes = np.array([gain for _, gain in channel.swing], dtype=complex)
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError("the swing levels do not rise")
+    if np.any(level < levels[0]) or np.any(level > levels[-1]):
+        raise ModelError(f"the output reaches {np.min(level):.3f} to {np.max(level):.3f} V differential, "
+                         f"outside the swing data ({levels[0]:.3f} to {levels[-1]:.3f} V)")
+    gain = np.interp(level, levels, amplitudes.real) + 1j * np.interp(level, levels, amplitudes.imag)
+    return np.abs(1 / (1 + noise_gain / gain))
+
+
+def diff_distortion_figures(channel, code=10, amplitude=DIFF_AMPLITUDE, frequency=THD_FREQUENCY):
+    """HD2, HD3 and THD in percent for a tone of the given peak differential at the pins.
+
+    Each device is taken large-signal with its source at its virtual
+    ground, and the loop error follows the differential output level
+    through A(1 MHz) against level, read from the op-amp alone.
+    """
+    cycles = 2
+    count = 1024
+    time = np.arange(cycles * count + 1) / (count * frequency)
+    signal = amplitude * np.sin(2 * np.pi * frequency * time)
+    pins = {"inp": VCM + signal / 2, "inn": VCM - signal / 2}
+    currents = {"xa": 0.0, "xb": 0.0}
+    for name in QUAD:
+        pin, _, ground = QUAD_WIRING[name]
+        currents[ground] = currents[ground] + channel.device(name).current(
+            channel.gate(name, code), pins[pin], channel.ground)
+
+    # xa's current returns through Ra from outn, xb's through Rb from outp
+    conductance = quad_conductances(channel, code)
+    resistance = (channel.ra + channel.rb) / 2
+    noise_gain = 1 + resistance * sum(conductance.values()) / 2
+    error = abs(1 / (1 + noise_gain / channel.amp.response(frequency)))
+    out = (channel.ra * currents["xa"] - channel.rb * currents["xb"]) * error
+    quiet = _diff_swing_error(channel, np.array([0.0]), noise_gain)[0]
+    out = out * _diff_swing_error(channel, out, noise_gain) / quiet
+
+    figures = distortion(time, out, frequency, cycles=cycles)
+    return {"hd2_pct": figures["hd2_pct"], "hd3_pct": figures["hd3_pct"], "thd_pct": figures["thd_pct"]}
+
+
+# -----------------------------------------------------------------------------
+# Differential mismatch
+# -----------------------------------------------------------------------------
+# An offset on Vc is taken as a fall of Vt in Ma and Md, so the quad's
+# offset is -(Vt_a + Vt_d - Vt_b - Vt_c) / 2 in that sign.
+
+def with_diff_delta(channel, delta):
+    quad = tuple(replace(device, vt=device.vt - delta) if QUAD_WIRING[name][1] == "vgc" else device
+                 for name, device in zip(QUAD, channel.quad))
+    return replace(channel, quad=quad)
+
+
+def quad_offset(vt):
+    """Offset on Vc from the four devices' Vt, a dict by device."""
+    return -(vt["a"] + vt["d"] - vt["b"] - vt["c"]) / 2
+
+
+def diff_match_sigma_db(channel, code, sigma):
+    """sigma in dB of the gain match of two channels at a code, term by term and in total.
+
+    sigma holds one device's sigma of Vt (V) and of K' (relative) and one
+    side's sigma of R (relative). Every device and side draws on its own,
+    and each channel's share is doubled in power for the pair.
+    """
+    if any(value < 0 or not np.isfinite(value) for value in sigma.values()):
+        raise ModelError("a mismatch sigma is negative or not finite")
+    base = diff_gain_db(channel, code)
+    step = 1e-4
+
+    def moved(change):
+        return (diff_gain_db(change, code) - base) / step
+
+    def device_changed(name, **values):
+        quad = tuple(replace(device, **{key: getattr(device, key) + value * (getattr(device, key) if key == "kprime"
+                                                                             else 1) for key, value in values.items()})
+                     if this == name else device for this, device in zip(QUAD, channel.quad))
+        return replace(channel, quad=quad)
+
+    vt = [moved(device_changed(name, vt=step)) for name in QUAD]
+    kprime = [moved(device_changed(name, kprime=step)) for name in QUAD]
+    r = [moved(replace(channel, ra=channel.ra * (1 + step))), moved(replace(channel, rb=channel.rb * (1 + step)))]
+    terms = {
+        "quad_vt": np.sqrt(2 * sum(value ** 2 for value in vt)) * sigma["vt"],
+        "quad_kprime": np.sqrt(2 * sum(value ** 2 for value in kprime)) * sigma["kprime"],
+        "r": np.sqrt(2 * sum(value ** 2 for value in r)) * sigma["r"],
+    }
+    terms["total"] = np.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms
+
+
+def diff_first_step_db(channel, delta=0.0):
+    """Step from code 0 to code 1 with an offset delta on Vc."""
+    shifted = with_diff_delta(channel, delta)
+    return diff_gain_db(shifted, 1) - diff_gain_db(shifted, 0)
+
+
+def diff_delta_window(channel, reach=0.02):
+    """The offsets on Vc, low and high in V, at which the first step meets its limits."""
+    low, high = STEP_LIMITS_DB
+
+    def miss(delta, limit):
+        return diff_first_step_db(channel, delta) - limit
+
+    try:
+        return (brentq(miss, 0.0, reach, args=(low,)), brentq(miss, -reach, 0.0, args=(high,)))
+    except ValueError:
+        raise ModelError("the first step does not cross its limits within the reach of delta") from None
+
+
+def diff_equivalent_delta(channel, changed, reach=0.02):
+    """The offset on Vc that moves the gain of code 0 as far as changed does."""
+    target = diff_gain_db(changed, 0)
+
+    def miss(delta):
+        return diff_gain_db(with_diff_delta(channel, delta), 0) - target
+
+    try:
+        return brentq(miss, -reach, reach)
+    except ValueError:
+        raise ModelError("the change moves code 0 further than the reach of delta") from None
