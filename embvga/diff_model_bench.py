@@ -36,7 +36,8 @@ CF_UNIT      = "w=12 l=12"
 WIRE_F       = 40e-15                   # route estimate on each output, as diff_wiring.sp
 LOAD_OHM     = 10e3
 LOAD_F       = 2e-12
-SWING_LEVELS = (-0.80, -0.60, -0.40, -0.20, 0.0, 0.20, 0.40, 0.60, 0.80)
+SWING_LEVELS = tuple(round(0.1 * step, 1) for step in range(-8, 9))
+COMMON_STEP  = 0.01                     # op-amp's input common mode each way about vcm, V
 
 # mismatch decks
 MISMATCH_SEED   = 7
@@ -254,7 +255,8 @@ def opamp_deck(resistance, cf):
     through 1 F. Every load is noiseless, so that the noise is the op-amp's.
     The DC feedback holds the inputs' common mode at vcm, as the quad and R
     hold the virtual grounds. Fed back from the outputs, it latched the pair
-    off at ss_hot.
+    off at ss_hot. A(1 MHz) is read against the differential output level and
+    against the inputs' common mode, which the quad's even current moves.
     """
     lines = [
         "vdd   vdd   0  {vdd}",
@@ -268,8 +270,9 @@ def opamp_deck(resistance, cf):
         "cdp   drp   inp 1",
         "cdn   drn   inn 1",
         "vlev  lev   0  0",
-        "bfbp  fbp   0  v = 0.5 - (v(outp) - v(outn) - v(lev)) / 2",
-        "bfbn  fbn   0  v = 0.5 + (v(outp) - v(outn) - v(lev)) / 2",
+        "vicm  icm   0  0.5",
+        "bfbp  fbp   0  v = v(icm) - (v(outp) - v(outn) - v(lev)) / 2",
+        "bfbn  fbn   0  v = v(icm) + (v(outp) - v(outn) - v(lev)) / 2",
         "rfbp  fbp   inp 1g noisy=0",
         "rfbn  fbn   inn 1g noisy=0",
     ]
@@ -311,6 +314,18 @@ def opamp_deck(resistance, cf):
             "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
             "let part = real(gain)", f'echo "swing_re_{index} = $&part"',
             "let part = imag(gain)", f'echo "swing_im_{index} = $&part"',
+        ]
+    lines += ["alter vlev dc = 0"]
+    for index, shift in enumerate((-COMMON_STEP, COMMON_STEP)):
+        lines += [
+            f"alter vicm dc = {0.5 + shift}",
+            "op",
+            "let level = (v(inp) + v(inn)) / 2",
+            f'echo "common_level_{index} = $&level"',
+            "ac lin 1 1meg 1meg",
+            "let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+            "let part = real(gain)", f'echo "common_re_{index} = $&part"',
+            "let part = imag(gain)", f'echo "common_im_{index} = $&part"',
         ]
     return deck(lines)
 
@@ -477,7 +492,7 @@ def channel_distortion(folder):
 # -----------------------------------------------------------------------------
 
 def opamp_from(values):
-    """The op-amp's single-pole gain, en and swing data from the opamp deck's figures."""
+    """The op-amp's single-pole gain, en, swing data and common-mode slope of 1/A from the opamp deck."""
     a0, en, common = take(values, ["a0", "en", "out_cm"], "opamp")
     if abs(common - model.VCM) > 0.05:
         raise BenchError(f"opamp: the outputs' common mode sits at {common:.3f} V, not at vcm")
@@ -491,7 +506,14 @@ def opamp_from(values):
     real = take(values, [f"swing_re_{index}" for index in indices], "opamp")
     imag = take(values, [f"swing_im_{index}" for index in indices], "opamp")
     swing = tuple((level, complex(x, y)) for level, x, y in zip(levels, real, imag))
-    return amp, swing
+
+    low, high = take(values, ["common_level_0", "common_level_1"], "opamp")
+    if not high - low > COMMON_STEP:
+        raise BenchError(f"opamp: the inputs' common mode moves {1e3 * (high - low):.2f} mV, "
+                         f"not {2e3 * COMMON_STEP:.0f} mV")
+    gains = [complex(*take(values, [f"common_re_{index}", f"common_im_{index}"], "opamp")) for index in (0, 1)]
+    slope = (1 / gains[1] - 1 / gains[0]) / (high - low)
+    return amp, swing, slope
 
 
 def build(folder, header=None):
@@ -511,11 +533,11 @@ def build(folder, header=None):
     device = high
 
     resistance, cf = take(simulate(folder, "units", units_deck(), header), ["r_side", "cf"], "units")
-    amp, swing = opamp_from(simulate(folder, "opamp", opamp_deck(resistance, cf), header))
+    amp, swing, common_slope = opamp_from(simulate(folder, "opamp", opamp_deck(resistance, cf), header))
 
     channel = model.DiffChannel(
         quad=(device,) * 4, vgc=tuple(vgc), vg2=vg2, ra=resistance, rb=resistance, cf=cf, amp=amp,
-        temperature=float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15, swing=swing)
+        temperature=float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15, swing=swing, swing_common=common_slope)
     return channel, {"fit_worst_pct": 100 * worst, "drive_worst_pct": 100 * drive_worst}
 
 
@@ -710,6 +732,8 @@ def main(arguments=None):
     print(f"theta_per_v = {device.theta:.5f}")
     print(f"eta = {device.eta:.5f}")
     print(f"abulk = {device.abulk:.5f}")
+    print(f"cubic_per_v = {device.cubic:.5f}")
+    print(f"cubic_slope_per_v2 = {device.cubic_slope:.5f}")
     for name, value in fits.items():
         print(f"{name} = {value:.5f}")
     print(f"r_kohm = {channel.ra / 1e3:.5f}")

@@ -50,6 +50,8 @@ class Triode:
     theta: float             # 1/V
     eta: float = 0.0         # fall of Vt with the lower terminal below the body, V/V
     abulk: float = 1.0       # bulk-charge factor
+    cubic: float = 0.0       # odd vds^3 term over K', 1/V
+    cubic_slope: float = 0.0 # its change with vg - vt - vcm, 1/V2
 
     def conductance(self, vgs):
         """Small-signal conductance at vds = 0, source and body at vcm."""
@@ -62,14 +64,16 @@ class Triode:
         Overdrive and mobility are taken at the lower of the two terminals,
         as BSIM4 does once source and drain swap, so the balanced drive
         keeps a residual in |v|, which is odd in v and gives HD3. eta and
-        abulk only shape that residual, since both vanish at vds = 0.
+        abulk only shape that residual, since both vanish at vds = 0. cubic
+        and cubic_slope add the odd vds^3 term that this form misses.
         """
         vd, vs = np.broadcast_arrays(np.asarray(vd, dtype=float), np.asarray(vs, dtype=float))
         lower = np.minimum(vd, vs)
         overdrive = vg - self.vt - lower + self.eta * (VCM - lower)
         vds = np.abs(vd - vs)
         magnitude = self.kprime * (overdrive * vds - self.abulk * vds ** 2 / 2) / (1 + self.theta * overdrive)
-        return np.sign(vd - vs) * magnitude
+        odd = self.kprime * (self.cubic + self.cubic_slope * (vg - self.vt - VCM)) * (vd - vs) ** 3
+        return np.sign(vd - vs) * magnitude + odd
 
 
 @dataclass(frozen=True)
@@ -475,6 +479,7 @@ class DiffChannel:
     temperature: float       # K
     swing: tuple = ()        # (vod V, A(1 MHz) complex V/V) of the op-amp, for distortion
     ground: float = VCM      # DC level of the virtual grounds
+    swing_common: complex = 0j   # slope of 1/A(1 MHz) against the inputs' common mode, 1/V
 
     def device(self, name):
         return self.quad[QUAD.index(name)]
@@ -598,10 +603,11 @@ def diff_noise_figure_db(channel, code, frequency=NOISE_FREQUENCY, source_ohm=SO
 # -----------------------------------------------------------------------------
 
 def fit_quad_drive(devices, gates, drive, currents):
-    """eta and abulk, shared by the devices, from their currents with the drain at vcm + drive.
+    """eta, abulk and the odd cubic terms, shared by the devices, from their currents.
 
-    The source stays at vcm, as each device of the quad sees its virtual
-    ground, and currents holds one array a device at its own gate voltage.
+    The drain sits at vcm + drive and the source at vcm, as each device of
+    the quad sees its virtual ground, and currents holds one array a device
+    at its own gate voltage.
     """
     drive = np.asarray(drive, dtype=float)
     currents = [np.asarray(current, dtype=float) for current in currents]
@@ -613,65 +619,131 @@ def fit_quad_drive(devices, gates, drive, currents):
         raise ModelError("a current sweep does not match the drive or is not finite")
     scale = max(np.max(np.abs(current)) for current in currents)
 
+    # The quad cancels the even part between its pins, so HD3 rests on the
+    # odd part alone, which is a tenth of the even part and which eta and
+    # abulk alone leave at half its size. The cubic terms take up the rest.
     def residual(parameters):
-        eta, abulk = parameters
+        eta, abulk, cubic, cubic_slope = parameters
         return np.concatenate([
-            (replace(device, eta=eta, abulk=abulk).current(gate, VCM + drive, VCM) - current) / scale
+            (replace(device, eta=eta, abulk=abulk, cubic=cubic, cubic_slope=cubic_slope).current(
+                gate, VCM + drive, VCM) - current) / scale
             for device, gate, current in zip(devices, gates, currents)])
 
-    result = least_squares(residual, (0.0, 1.0))
+    result = least_squares(residual, (0.0, 1.0, 0.0, 0.0))
     if not result.success:
         raise ModelError(f"the drive fit did not converge: {result.message}")
     worst = np.max(np.abs(residual(result.x)))
     if worst > 0.01:
         raise ModelError(f"the drive fit misses a point by {100 * worst:.2f} % of full scale")
-    eta, abulk = result.x
-    return [replace(device, eta=eta, abulk=abulk) for device in devices], worst
+    eta, abulk, cubic, cubic_slope = result.x
+    return [replace(device, eta=eta, abulk=abulk, cubic=cubic, cubic_slope=cubic_slope) for device in devices], worst
 
 
-def _diff_swing_error(channel, level, noise_gain):
-    """|1 / (1 + noise_gain / A)| at a differential output level, from A(1 MHz) against level."""
+def _amp_error(channel, frequency):
+    """The op-amp's input error against its differential output, from A(f) against level.
+
+    Each level's A is a small-signal gain, so its inverse is taken as the
+    slope of the error there: the in-phase part is integrated over level,
+    and the quadrature part, which the Miller integrator sets, scales dy/dt.
+    Returns the levels, the error and the quadrature part's factor at each,
+    and 1/A at zero level.
+    """
     if len(channel.swing) < 3:
         raise ModelError("no op-amp swing data")
     levels = np.array([level for level, _ in channel.swing], dtype=float)
     amplitudes = np.array([gain for _, gain in channel.swing], dtype=complex)
     if np.any(np.diff(levels) <= 0):
         raise ModelError("the swing levels do not rise")
-    if np.any(level < levels[0]) or np.any(level > levels[-1]):
-        raise ModelError(f"the output reaches {np.min(level):.3f} to {np.max(level):.3f} V differential, "
-                         f"outside the swing data ({levels[0]:.3f} to {levels[-1]:.3f} V)")
-    gain = np.interp(level, levels, amplitudes.real) + 1j * np.interp(level, levels, amplitudes.imag)
-    return np.abs(1 / (1 + noise_gain / gain))
+    if not levels[0] < 0 < levels[-1]:
+        raise ModelError("the swing data does not hold zero")
+    if np.any(amplitudes == 0) or not np.all(np.isfinite(amplitudes)):
+        raise ModelError("the swing data holds a gain of zero or one that is not finite")
+    inverse = 1 / amplitudes
+    steps = np.diff(levels) * (inverse.real[1:] + inverse.real[:-1]) / 2
+    error = np.concatenate(([0.0], np.cumsum(steps)))
+    error = error - np.interp(0.0, levels, error)
+    quiet = complex(np.interp(0.0, levels, inverse.real), np.interp(0.0, levels, inverse.imag))
+    return levels, error, inverse.imag / (2 * np.pi * frequency), quiet
 
 
 def diff_distortion_figures(channel, code=10, amplitude=DIFF_AMPLITUDE, frequency=THD_FREQUENCY):
     """HD2, HD3 and THD in percent for a tone of the given peak differential at the pins.
 
-    Each device is taken large-signal with its source at its virtual
-    ground, and the loop error follows the differential output level
-    through A(1 MHz) against level, read from the op-amp alone.
+    Each device is taken large-signal at its own virtual ground. The
+    op-amp's error xa - xb follows the differential output through A(f)
+    against level, and the virtual grounds' common mode, which the quad's
+    even current moves at 2f, through the slope of 1/A against it. Both are
+    read from the op-amp alone, with the outputs' common mode held by the
+    CMFB. The loop is solved harmonic by harmonic about its small-signal
+    response, with the large-signal rest as a source.
     """
     cycles = 2
     count = 1024
-    time = np.arange(cycles * count + 1) / (count * frequency)
-    signal = amplitude * np.sin(2 * np.pi * frequency * time)
+    samples = cycles * count
+    time = np.arange(samples + 1) / (count * frequency)
+    signal = amplitude * np.sin(2 * np.pi * frequency * time[:-1])
     pins = {"inp": VCM + signal / 2, "inn": VCM - signal / 2}
-    currents = {"xa": 0.0, "xb": 0.0}
-    for name in QUAD:
-        pin, _, ground = QUAD_WIRING[name]
-        currents[ground] = currents[ground] + channel.device(name).current(
-            channel.gate(name, code), pins[pin], channel.ground)
+    levels, amp_error, quadrature, quiet = _amp_error(channel, frequency)
+    omega = 2 * np.pi * frequency
 
-    # xa's current returns through Ra from outn, xb's through Rb from outp
+    # small-signal loop, the op-amp at zero level
+    harmonics = np.fft.rfftfreq(samples, d=1 / (count * frequency)) / frequency
+    linear = quiet.real + 1j * quiet.imag * harmonics
+    zfa = channel.ra / (1 + 1j * omega * harmonics * channel.ra * channel.cf)
+    zfb = channel.rb / (1 + 1j * omega * harmonics * channel.rb * channel.cf)
     conductance = quad_conductances(channel, code)
-    resistance = (channel.ra + channel.rb) / 2
-    noise_gain = 1 + resistance * sum(conductance.values()) / 2
-    error = abs(1 / (1 + noise_gain / channel.amp.response(frequency)))
-    out = (channel.ra * currents["xa"] - channel.rb * currents["xb"]) * error
-    quiet = _diff_swing_error(channel, np.array([0.0]), noise_gain)[0]
-    out = out * _diff_swing_error(channel, out, noise_gain) / quiet
+    side_a = sum(conductance[name] for name in QUAD if QUAD_WIRING[name][2] == "xa")
+    side_b = sum(conductance[name] for name in QUAD if QUAD_WIRING[name][2] == "xb")
+    noise_gain = 1 + (zfa * side_a + zfb * side_b) / 2
+    skew = zfa * side_a - zfb * side_b
+    offset = np.zeros(harmonics.size)
+    offset[0] = samples * (channel.ground - VCM)
 
-    figures = distortion(time, out, frequency, cycles=cycles)
+    def currents(xa, xb):
+        into = {"xa": np.zeros(samples), "xb": np.zeros(samples)}
+        grounds = {"xa": xa, "xb": xb}
+        for name in QUAD:
+            pin, _, ground = QUAD_WIRING[name]
+            into[ground] = into[ground] + channel.device(name).current(
+                channel.gate(name, code), pins[pin], grounds[ground])
+        return into["xa"], into["xb"]
+
+    def slope(values):
+        return np.fft.irfft(1j * omega * harmonics * np.fft.rfft(values), samples)
+
+    # out is outp - outn, error xa - xb, and shift the virtual grounds' common mode less ground
+    out = np.zeros(samples)
+    error = np.zeros(samples)
+    shift = np.zeros(samples)
+    for _ in range(60):
+        if np.any(out < levels[0]) or np.any(out > levels[-1]):
+            raise ModelError(f"the output reaches {np.min(out):.3f} to {np.max(out):.3f} V differential, "
+                             f"outside the swing data ({levels[0]:.3f} to {levels[-1]:.3f} V)")
+
+        # the currents and the op-amp's error less their small-signal parts
+        ia, ib = currents(channel.ground + shift + error / 2, channel.ground + shift - error / 2)
+        drive_a = np.fft.rfft(ia + side_a * (shift + error / 2))
+        drive_b = np.fft.rfft(ib + side_b * (shift - error / 2))
+        rate = slope(out)
+        rest = np.fft.rfft(np.interp(out, levels, amp_error) - quiet.real * out
+                           + (np.interp(out, levels, quadrature) - quiet.imag / omega) * rate
+                           + shift * (channel.swing_common.real * out + channel.swing_common.imag / omega * rate))
+
+        # outputs' common mode at vcm: xa + xb - 2 vcm = Zfa ia + Zfb ib
+        common = (zfa * drive_a + zfb * drive_b - skew * np.fft.rfft(error) / 2 - 2 * offset) / (2 * noise_gain)
+        spectrum = (zfa * drive_a - zfb * drive_b - skew * common - noise_gain * rest) / (1 + noise_gain * linear)
+        new_out = np.fft.irfft(spectrum, samples)
+        new_error = np.fft.irfft(linear * spectrum + rest, samples)
+        new_shift = np.fft.irfft(common, samples)
+        change = max(np.max(np.abs(new_out - out)), np.max(np.abs(new_error - error)),
+                     np.max(np.abs(new_shift - shift)))
+        out, error, shift = new_out, new_error, new_shift
+        if change < 1e-12:
+            break
+    else:
+        raise ModelError("the large-signal loop does not converge")
+
+    figures = distortion(time, np.append(out, out[0]), frequency, cycles=cycles)
     return {"hd2_pct": figures["hd2_pct"], "hd3_pct": figures["hd3_pct"], "thd_pct": figures["thd_pct"]}
 
 

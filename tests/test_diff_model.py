@@ -4,6 +4,7 @@
 
 import os
 import stat
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -134,6 +135,73 @@ def test_distortion_refuses_an_output_beyond_the_swing_data():
         model.diff_distortion_figures(narrow)
 
 
+LINEAR = model.Triode(kprime=3.2e-3, vt=0.46, theta=0.0)
+FINE = np.linspace(-1.0, 1.0, 201)
+
+
+def linear_figures(code=10):
+    """G1 - G0, the noise gain and the output at 100 mV of the linear quad with an ideal op-amp."""
+    g1, g0 = (float(LINEAR.conductance(gate - 0.5)) for gate in (channel().vgc[code], 1.25))
+    return g1 - g0, 1 + R * (g1 + g0), R * (g1 - g0) * 0.1
+
+
+def amp_only(inverse, **changes):
+    """The linear quad with an op-amp whose 1/A(1 MHz) follows inverse(level)."""
+    swing = tuple((level, 1 / inverse(level)) for level in FINE)
+    values = dict(quad=(LINEAR,) * 4, swing=swing)
+    values.update(changes)
+    return model.diff_distortion_figures(channel(**values))
+
+
+def test_static_gain_loss_is_integrated_over_the_swing():
+    # 1/A = (1 + c y^2) / A0 as a small-signal gain leaves u = (y + c y^3 / 3) / A0
+    _, noise_gain, ideal = linear_figures()
+    peak = ideal / (1 + noise_gain / 1000.0)
+    expected = 100 * noise_gain * 10.0 * peak ** 2 / (12 * (1000.0 + noise_gain))
+    figures = amp_only(lambda level: (1 + 10.0 * level ** 2) / 1000.0)
+    assert figures["hd3_pct"] == pytest.approx(expected, rel=0.05)
+    assert figures["hd2_pct"] < 1e-6
+
+
+def test_falling_gain_bandwidth_distorts_through_the_slope():
+    # 1/A = j (1 + c y^2) / X0 leaves u = (1 + c y^2) dy/dt / (2 pi f X0)
+    _, noise_gain, ideal = linear_figures()
+    peak = ideal / abs(1 + 1j * noise_gain / 100.0)
+    expected = 100 * noise_gain * peak ** 2 / (4 * 100.0 * abs(1 + 3j * noise_gain / 100.0))
+    figures = amp_only(lambda level: 1j * (1 + level ** 2) / 100.0)
+    assert figures["hd3_pct"] == pytest.approx(expected, rel=0.05)
+
+
+def test_quad_cubic_gives_its_hand_figure_with_an_ideal_op_amp():
+    # i(xa) - i(xb) = K' (Vc s + cubic_slope Vc s^3 / 4) with s the differential drive
+    device = replace(LINEAR, cubic=0.7, cubic_slope=-8.0)
+    figures = model.diff_distortion_figures(channel(quad=(device,) * 4))
+    expected = 100 * (8.0 * 0.1 ** 2 / 16) / (1 - 3 * 8.0 * 0.1 ** 2 / 16)
+    assert figures["hd3_pct"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_op_amp_and_quad_compression_add_and_expansion_cancels(sign):
+    device = replace(LINEAR, cubic_slope=-4.0)
+    flat = ((-1.0, 1000.0), (0.0, 1000.0), (1.0, 1000.0))
+    quad = model.diff_distortion_figures(channel(quad=(device,) * 4, swing=flat))["hd3_pct"]
+    amp = amp_only(lambda level: (1 + 10.0 * sign * level ** 2) / 1000.0)["hd3_pct"]
+    both = amp_only(lambda level: (1 + 10.0 * sign * level ** 2) / 1000.0, quad=(device,) * 4)["hd3_pct"]
+    assert quad > 0.2 and amp > 0.2
+    assert both == pytest.approx(abs(quad + sign * amp), abs=0.03)
+
+
+def test_common_mode_of_the_virtual_grounds_distorts_through_its_slope():
+    # the quad's square law moves the virtual grounds by -R K' s^2 / (4 noise gain)
+    _, noise_gain, _ = linear_figures()
+    flat = ((-1.0, 1e4), (0.0, 1e4), (1.0, 1e4))
+    quiet = model.diff_distortion_figures(channel(quad=(LINEAR,) * 4, swing=flat))
+    moved = model.diff_distortion_figures(channel(quad=(LINEAR,) * 4, swing=flat, swing_common=0.5))
+    expected = 100 * 0.5 * R * LINEAR.kprime * 0.1 ** 2 / (16 * (1 + noise_gain / 1e4))
+    assert quiet["hd3_pct"] < 0.01
+    assert moved["hd3_pct"] == pytest.approx(expected, rel=0.03)
+
+
 def test_drive_fit_recovers_eta_and_abulk():
     drive = np.linspace(-0.075, 0.075, 61)
     truth = model.Triode(3.2e-3, 0.46, 0.16, eta=0.3, abulk=1.2)
@@ -142,7 +210,18 @@ def test_drive_fit_recovers_eta_and_abulk():
     (fitted, _), worst = model.fit_quad_drive((DEVICE, DEVICE), gates, drive, currents)
     assert fitted.eta == pytest.approx(0.3, abs=1e-4)
     assert fitted.abulk == pytest.approx(1.2, abs=1e-4)
+    assert abs(fitted.cubic) < 1e-3 and abs(fitted.cubic_slope) < 1e-3
     assert worst < 1e-6
+
+
+def test_drive_fit_recovers_the_odd_cubic():
+    drive = np.linspace(-0.075, 0.075, 61)
+    truth = model.Triode(3.2e-3, 0.46, 0.16, eta=0.2, abulk=1.15, cubic=0.6, cubic_slope=-1.9)
+    gates = (1.5, 1.25)
+    currents = [truth.current(gate, model.VCM + drive, model.VCM) for gate in gates]
+    (fitted, _), _ = model.fit_quad_drive((DEVICE, DEVICE), gates, drive, currents)
+    assert fitted.cubic == pytest.approx(0.6, rel=0.02)
+    assert fitted.cubic_slope == pytest.approx(-1.9, rel=0.02)
 
 
 def test_drive_fit_refuses_a_short_sweep():
@@ -249,16 +328,20 @@ def opamp_figures():
     values = {"a0": 227.0, "en": 5e-9, "out_cm": 0.5, "a1meg_re": 100.0, "a1meg_im": -113.0}
     for index, level in enumerate(diff_model_bench.SWING_LEVELS):
         values.update({f"swing_level_{index}": level, f"swing_re_{index}": 100.0, f"swing_im_{index}": -113.0})
+    values.update({"common_level_0": 0.49, "common_re_0": 90.0, "common_im_0": -110.0,
+                   "common_level_1": 0.51, "common_re_1": 110.0, "common_im_1": -116.0})
     return values
 
 
 def test_opamp_figures_give_a_single_pole():
-    amp, swing = diff_model_bench.opamp_from(opamp_figures())
+    amp, swing, common = diff_model_bench.opamp_from(opamp_figures())
     assert abs(amp.response(1e6)) == pytest.approx(abs(complex(100.0, -113.0)), rel=1e-9)
     assert len(swing) == len(diff_model_bench.SWING_LEVELS)
+    assert common == pytest.approx((1 / complex(110.0, -116.0) - 1 / complex(90.0, -110.0)) / 0.02, rel=1e-9)
 
 
-@pytest.mark.parametrize("change", [{"a0": 50.0}, {"out_cm": 1.34}, {"swing_re_3": None}])
+@pytest.mark.parametrize("change", [{"a0": 50.0}, {"out_cm": 1.34}, {"swing_re_3": None},
+                                    {"common_level_1": 0.49}, {"common_im_0": None}])
 def test_opamp_figures_refuse_a_bad_or_missing_value(change):
     values = opamp_figures()
     for name, value in change.items():
