@@ -23,6 +23,7 @@ from scipy.optimize import least_squares
 
 from embvga import model
 from embvga.harmonics import MeasurementError, distortion
+from embvga.model_bench import FIGURE, SPICEINIT, BenchError, code_loop, worst_error
 from embvga.waveforms import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,20 +50,10 @@ MISMATCH_GATES  = (1.25, 1.375, 1.50)
 THD_CYCLES = 2                          # analysed, after two cycles of start
 
 
-class BenchError(RuntimeError):
-    """A simulation that failed or printed less than it should."""
-
-
 # -----------------------------------------------------------------------------
 # Running ngspice
 # -----------------------------------------------------------------------------
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set ngbehavior=hsa
-"""
-
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 
@@ -149,24 +140,6 @@ def columns(folder, file, names, deck):
 def deck(lines):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
-
-def code_loop(body):
-    """Control lines that run body at every code, the selects stepped in one loaded circuit."""
-    return [
-        "let high = @vdd[dc]",
-        "let code = 0",
-        "dowhile code < 11",
-        "  if code > 0",
-        "    alter vsel{$&code} dc = $&high",
-        "    let previous = code - 1",
-        "    alter vsel{$&previous} dc = 0",
-        "  end",
-    ] + [f"  {line}" for line in body] + ["  destroy", "  let code = code + 1", "end"]
-
-
-# -----------------------------------------------------------------------------
-# Block decks
-# -----------------------------------------------------------------------------
 
 def device_lines(name, drain, gate, source):
     """One quad device as the quad draws it, eight fingers of 6.25/5 with the body on vcm."""
@@ -539,15 +512,6 @@ def build(folder, header=None):
         quad=(device,) * 4, vgc=tuple(vgc), vg2=vg2, ra=resistance, rb=resistance, cf=cf, amp=amp,
         temperature=float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15, swing=swing, swing_common=common_slope)
     return channel, {"fit_worst_pct": 100 * worst, "drive_worst_pct": 100 * drive_worst}
-
-
-def worst_error(model_db, channel_db):
-    """Largest |model - channel| over the codes, with its code."""
-    if len(model_db) != len(channel_db) or not model_db:
-        raise BenchError("the model and the channel give different numbers of codes")
-    errors = [abs(m - c) for m, c in zip(model_db, channel_db)]
-    code = int(np.argmax(errors))
-    return errors[code], code
 
 
 # -----------------------------------------------------------------------------

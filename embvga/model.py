@@ -256,18 +256,16 @@ def with_delta(channel, delta):
     return replace(channel, m1=replace(channel.m1, vt=channel.m1.vt - delta))
 
 
-def first_step_db(channel, delta=0.0):
-    """Step from code 0 to code 1 with an offset delta on Vc."""
-    shifted = with_delta(channel, delta)
-    return gain_db(shifted, 1) - gain_db(shifted, 0)
+def _first_step(gain, shift, channel, delta):
+    shifted = shift(channel, delta)
+    return gain(shifted, 1) - gain(shifted, 0)
 
 
-def delta_window(channel, reach=0.02):
-    """The offsets on Vc, low and high in V, at which the first step meets its limits."""
+def _window(gain, shift, channel, reach):
     low, high = STEP_LIMITS_DB
 
     def miss(delta, limit):
-        return first_step_db(channel, delta) - limit
+        return _first_step(gain, shift, channel, delta) - limit
 
     try:
         return (brentq(miss, 0.0, reach, args=(low,)), brentq(miss, -reach, 0.0, args=(high,)))
@@ -275,17 +273,31 @@ def delta_window(channel, reach=0.02):
         raise ModelError("the first step does not cross its limits within the reach of delta") from None
 
 
-def equivalent_delta(channel, changed, reach=0.02):
-    """The offset on Vc that moves the gain of code 0 as far as changed does."""
-    target = gain_db(changed, 0)
+def _equivalent(gain, shift, channel, changed, reach):
+    target = gain(changed, 0)
 
     def miss(delta):
-        return gain_db(with_delta(channel, delta), 0) - target
+        return gain(shift(channel, delta), 0) - target
 
     try:
         return brentq(miss, -reach, reach)
     except ValueError:
         raise ModelError("the change moves code 0 further than the reach of delta") from None
+
+
+def first_step_db(channel, delta=0.0):
+    """Step from code 0 to code 1 with an offset delta on Vc."""
+    return _first_step(gain_db, with_delta, channel, delta)
+
+
+def delta_window(channel, reach=0.02):
+    """The offsets on Vc, low and high in V, at which the first step meets its limits."""
+    return _window(gain_db, with_delta, channel, reach)
+
+
+def equivalent_delta(channel, changed, reach=0.02):
+    """The offset on Vc that moves the gain of code 0 as far as changed does."""
+    return _equivalent(gain_db, with_delta, channel, changed, reach)
 
 
 def matched(channel):
@@ -799,31 +811,14 @@ def diff_match_sigma_db(channel, code, sigma):
 
 def diff_first_step_db(channel, delta=0.0):
     """Step from code 0 to code 1 with an offset delta on Vc."""
-    shifted = with_diff_delta(channel, delta)
-    return diff_gain_db(shifted, 1) - diff_gain_db(shifted, 0)
+    return _first_step(diff_gain_db, with_diff_delta, channel, delta)
 
 
 def diff_delta_window(channel, reach=0.02):
     """The offsets on Vc, low and high in V, at which the first step meets its limits."""
-    low, high = STEP_LIMITS_DB
-
-    def miss(delta, limit):
-        return diff_first_step_db(channel, delta) - limit
-
-    try:
-        return (brentq(miss, 0.0, reach, args=(low,)), brentq(miss, -reach, 0.0, args=(high,)))
-    except ValueError:
-        raise ModelError("the first step does not cross its limits within the reach of delta") from None
+    return _window(diff_gain_db, with_diff_delta, channel, reach)
 
 
 def diff_equivalent_delta(channel, changed, reach=0.02):
     """The offset on Vc that moves the gain of code 0 as far as changed does."""
-    target = diff_gain_db(changed, 0)
-
-    def miss(delta):
-        return diff_gain_db(with_diff_delta(channel, delta), 0) - target
-
-    try:
-        return brentq(miss, -reach, reach)
-    except ValueError:
-        raise ModelError("the change moves code 0 further than the reach of delta") from None
+    return _equivalent(diff_gain_db, with_diff_delta, channel, changed, reach)
