@@ -313,7 +313,7 @@ benches/fixture/diff_wiring.sp.
 
 The review of the plan for drawing the differential channel found DR10 to
 DR15 before its layout, and the reading of the single-ended channel with
-every block drawn found RV9.
+every block drawn found RV9 and RV10.
 
 .. list-table::
    :header-rows: 1
@@ -362,14 +362,27 @@ every block drawn found RV9.
        (stretch row image_rejection, extracted, design_notes.md section
        16.5).
    * - DR12
-     - The model's gain and mismatch terms for the differential channel.
+     - tt, code 10: R K' Vc with the model's K' gives 12.64 dB, where
+       mobility degradation gives 11.50 dB, and the mobility factor changes
+       by 0.30 dB from code 0 to code 10 (0.35 dB at ss_hot), so no
+       rescaled K' holds the 0.3 dB row. The op-amp's offset, listed as an
+       offset on Vc, drops out of the differential gain, and the string's
+       tap term was missing.
      - Blocks the differential model row
-     - Gain R [G(Vov1) - G(Vov0)] with G = K' Vov/(1 + theta Vov) and K',
-       Vt and theta from a quad device's block run, offsets on Vc from the
-       quad's Vt and the string's taps only. The differential channel has
-       no model yet, so the fix is not built.
-     - Nothing yet. The differential model and its row are not built, and
-       the README says so (section 3).
+     - The differential section of embvga/model.py: gain
+       R [G(Vov1) - G(Vov0)] times the op-amp's loop term, with
+       G = K' Vov/(1 + theta Vov) and K', Vt and theta of each quad device
+       from one device's block run, offsets on Vc from the quad's Vt and
+       the string's taps only, and the mean of R and K' as gain factors.
+       The command bench model of signoff/embvga_diff.toml compares it with
+       the channel at every code in one run a corner, under the row
+       model_gain at the specification's 0.3 dB, and the planted fault
+       diff_r_units (one side's R drawn with a unit more) aims at that row.
+     - Row model_gain at every corner: 0.012 to 0.048 dB, worst at
+       ss_cold, code 0, on the extracted core (`signoff sim
+       signoff/embvga_diff.toml model --corner C`, commit 538bd5f). With
+       diff_r_units applied in a copy the row read 1.15 dB at tt
+       (design_notes.md, sections 17.3 and 17.4).
    * - DR13
      - With the register's transients at four corners both channels would
        reach about 12,000 CPU seconds before the drawn differential blocks
@@ -417,3 +430,22 @@ every block drawn found RV9.
        falls from 7.77 to 6.83 MHz at ss_cold and noise moves by at most
        0.02 nV/rtHz (signoff sim, extracted, design_notes.md section
        16.8).
+   * - RV10
+     - The datasheet's characterisation (input impedance, IIP3, PSRR,
+       power, the temperature sweep, NF and the mismatch terms of the first
+       step) came from runs with the core alone drawn, while A3, A4, the
+       tap string and the bias are drawn and extracted in every bench.
+     - Datasheet figures from an older circuit
+     - `make zin`, `iip3`, `psrr`, `power`, `sweep`, `nf` and `delta`
+       were run again with every block extracted, the model bench at the
+       four corners too, and the datasheet's figures and plots replaced by
+       those runs'. The same targets, and `make range`, cover the
+       differential channel.
+     - Runs zin, iip3, psrr, power and delta at commit d33311e, model at
+       d33311e, and sweep, nf, range and the differential runs as
+       datasheet.md section 1 lists them. Input impedance and gain at
+       100 kHz read the same to 0.01 dB, since extraction adds capacitance
+       alone. PSRR at 1 MHz fell by up to 0.5 dB, the op-amps' mismatch
+       term of the first step rose from 0.38 to 0.47 mV sigma and the least
+       margin of its window fell from 1.50 to 0.71 mV at ff_hot
+       (design_notes.md, section 17.1).

@@ -97,16 +97,15 @@ The pins of the top level are listed below.
 
 The figures below come from one run of .ci/run on a clean clone with nothing
 beside it and an empty HOME (commit a90e287, 10 min 48 s and 4,268 CPU
-seconds on 8 cores). All eight configurations ended SIGNOFF PASS, with
-signoff/pending empty. Its `signoff run signoff/embvga.toml` simulated the
-whole channel with every analog block (the core, A3, A4, the tap string and
-the bias) as extracted from its layout (capacitance only, with each device's
-parallel fingers merged), the wiring between the blocks estimated, and the
-register synthesised to sky130_fd_sc_hd cells, over the corners tt (1.80 V,
-27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
-85 C). Rows marked "extracted" are judged with every drawn block in place.
-Only the model row compares the Python model with the transistors. The worst
-value over the corners is given, with its corner.
+seconds on 8 cores, with every value the same in a second run at d33311e).
+Every configuration ended SIGNOFF PASS. Its `signoff run
+signoff/embvga.toml` simulated the whole channel with every analog block
+(the core, A3, A4, the tap string and the bias) as extracted from its layout
+(capacitance only, with each device's parallel fingers merged), the wiring
+between the blocks estimated, and the register synthesised to
+sky130_fd_sc_hd cells, over the corners tt (1.80 V, 27 C), ss_cold (1.62 V,
+-40 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C). The table keeps the
+main rows, each with its worst value over the corners.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -115,33 +114,22 @@ value over the corners is given, with its corner.
 | input noise at 1 MHz, typical | 30 nV/rtHz | 20.2 nV/rtHz | tt | extracted | met |
 | input noise at 1 MHz | 35 nV/rtHz | 29.9 nV/rtHz | ff_hot | extracted | met |
 | THD, 100 mV peak at the pin, 1 MHz | 1 % | 0.60 % | ss_cold | extracted | met |
-| phase of the gain at 1 MHz (own row) | -45 to 45 deg | -13.2 deg | ss_cold | extracted | met |
 | -3 dB bandwidth | 5 MHz | 6.83 MHz | ss_cold | extracted | met |
-| -3 dB bandwidth of the assembled channel (own row) | 5 MHz | 6.81 MHz | ss_cold | extracted layout of the whole channel | met |
 | settling 1 us after a code change | 0.1 dB | 0.0003 dB | ss_hot | extracted | met |
-| static steps through the register (own row) | 1.6 to 2.4 dB | 1.86 dB (highest 2.05 dB) | ss_cold | extracted | met |
-| phase margin, every loop and code | 55 deg | 74.1 deg | ff_hot, A4 | extracted for A3 and A4, probe copy of the core's schematic with the extracted op-amp for A1 and A2 | met |
-| A1 and A2 closed-loop peaking, code 10 (own row, core alone) | 0.8 dB | 0.07 dB | ff_hot | extracted core | met |
+| phase margin, every loop and code | 55 deg | 74.1 deg | ff_hot, A4 | extracted, and probe copies for A1 and A2 | met |
 | start-up time, 10 us ramp | 20 us | 9.5 us | ss_cold | extracted | met |
-| bias current after start-up | 5 uA | 6.5 uA | ss_cold | extracted | met |
-| bias block start-up alone (own rows) | 20 us, 5 uA | 9.5 us, 6.5 uA | ss_cold | extracted bias | met |
-| tap string steps alone (own row) | 1.95 to 2.05 dB | 1.9855 dB (highest 2.0134 dB) | tt | extracted string | met |
-| channel gain at code 10, through the register | 11 to 13 dB at tt | 11.40 dB | tt | extracted | met |
-| span from code 0 to code 10 | 18 to 22 dB | 19.64 dB (highest 19.94 dB) | ss_hot | extracted | met |
 | power | 8 mW at tt | 6.62 mW | tt | extracted | met |
-| output offset, 3 sigma (stretch) | 50 mV | 31.4 mV | tt | extracted | met |
-| image rejection of two channels, codes 0 and 10, 30 pairs at tt (stretch) | 30 dB | 20.82 dB | tt, pair 14, code 0 | extracted | not met |
-| register testbench failures | 0 | 0 | RTL and gate netlist | logic simulation | met |
-| setup and hold slack, 5 % derate | 0 ns | 13.89 and 0.34 ns | slow and fast Liberty | routed register | met |
-| routing and DRC violations | 0 | 0 | | routed register | met |
 | model against transistors, every code | 0.3 dB | 0.048 dB | ss_cold | model and extracted | met |
+| register testbench failures, and slack at 5 % derate | 0, 0 ns | 0, 0.34 ns | gate netlist, fast Liberty | logic, routed | met |
+| output offset, 3 sigma (stretch) | 50 mV | 31.4 mV | tt | extracted | met |
+| image rejection of two channels, 30 pairs at tt (stretch) | 30 dB | 20.82 dB | tt, pair 14, code 0 | extracted | not met |
 
-doc/datasheet.md gives every figure at every corner, the gain of every code,
-the input impedance, the noise figure, the intercept, the supply rejection,
-the power at the crossings, the register's timing and the image rejection
-of a pair at every corner, each with its source and run; most of its
-characterisation comes from earlier runs with the core alone drawn, and says
-so.
+doc/datasheet.md gives every row at every corner (section 1.1), the gain
+of every code, the input impedance, noise and noise figure, the intercept,
+the supply rejection, the input range, the power at the crossings, the
+register's timing and the image rejection of a pair, each with its source
+and run. Every figure of its characterisation comes from runs with every
+block drawn.
 
 The single-ended channel does not reach the 30 dB stretch row on the image
 rejection of an I/Q pair: its worst pair of 30 reads 19.2 to 21.7 dB over
@@ -151,29 +139,18 @@ signoff/pending with its figures. There Vc is 25 mV, so the channel's offset
 on Vc of about 1 mV sigma gives a gain match of about 0.6 dB sigma, and A3
 subtracts the large outputs of A1 and A2, so any difference between their
 loops' phases reaches the output magnified by G1/(G1 - G2), 2 to 3 deg
-sigma. The differential channel reaches 30.7 dB or more in the same runs (section
-3), and doc/design_notes.md, section 16.5, gives both at every corner.
+sigma. The differential channel reaches 30.7 dB or more in the same runs
+(section 3).
 
 The same run's other configurations ended SIGNOFF PASS with no DRC error in
 the kit's KLayout deck or in Magic's rules and an LVS match for every drawn
-block: the core and the op-amp cell alone (signoff/vga_core.toml, 8.95 pF of
-extracted wiring in the core and the peaking row above), the tap string, the
-bias, and the assembled channel (837.5 x 406.5 um, 0.340 mm2, 18.5 pF of
-extracted wiring, bandwidth at code 10 from 6.81 MHz at ss_cold to 17.80 MHz
-at ff_hot). Full-scale gain spreads with mobility from 7.66 dB at ff_hot to
-16.18 dB at ss_cold (same run, gain bench, first mismatch sample of each
-corner). The four planted faults of the
-channel and the layout fault of the core were each caught in the same run:
-the bias without its start-up pull-up (2.3e-5 uA at ss_cold, extracted
-bias), the register without its clamp (8144 failures over both netlists),
-the core's gates swapped (167 to 174 deg), the core's reference tied to vcm
-(model error 6.23 to 6.27 dB), and the pair's gate tracks shorted in the
-layout (LVS). Figures at the crossings are in doc/design_notes.md, sections
-10, 14.4 and 16.6. The op-amp cell's zero resistors went from 1 to 1.5 kohm
-in this run's commits, which raised the least phase margin at the crossings
-from 55.25 to 66.55 deg and lowered the bandwidth at code 10 by 12 to 17 %
-(signoff sim of the stability, ac and noise benches at every corner and
-crossing before and after, extracted, design notes section 16.8).
+block: the core and the op-amp cell alone (signoff/vga_core.toml), the tap
+string, the bias, and the assembled channel (837.5 x 406.5 um, 0.340 mm2,
+bandwidth at code 10 on its own extraction from 6.81 MHz at ss_cold). The
+four planted faults of the channel and the layout fault of the core were
+each caught in the same run: the bias without its start-up pull-up, the
+register without its clamp, the core's gates swapped, the core's reference
+tied to vcm, and the pair's gate tracks shorted in the layout.
 
 ## 3 Differential channel
 
@@ -257,12 +234,12 @@ differential core (quad, op-amp and CMFB cell), the tap string and the bias
 as extracted from their layouts, with each device's parallel fingers merged,
 the wiring between the blocks estimated, and the register synthesised to
 sky130_fd_sc_hd cells, over the same four corners as the single-ended
-channel. The stability benches break the loops in probe copies: the
-differential and CMFB loops with the quad's schematic beside the extracted
-op-amp and CMFB cell, and the first stage's own loop, which never leaves the
-drawn op-amp, on the op-amp's schematic. Every row is the project's own and
-takes the specification's limit, read differentially at the pins. The worst
-value over the corners is given, with its corner.
+channel. Two rows came later and name their own runs: the model row
+(`signoff sim signoff/embvga_diff.toml model --corner C`, commit 538bd5f)
+and the supply rejection over the samples at every corner (`make psrr`,
+commit 545aea3). Every row is the project's own and takes the
+specification's limit, read differentially at the pins. The table keeps the
+main rows, each with its worst value over the corners.
 
 | row | limit | worst | where | source | status |
 |---|---|---|---|---|---|
@@ -271,44 +248,35 @@ value over the corners is given, with its corner.
 | input noise at 1 MHz, typical | 30 nV/rtHz | 23.5 nV/rtHz | tt | extracted | met |
 | input noise at 1 MHz | 35 nV/rtHz | 31.3 nV/rtHz | ff_hot | extracted | met |
 | THD, 100 mV peak differential at the pins, 1 MHz | 1 % | 0.43 % | ss_cold | extracted | met |
-| phase of the gain at 1 MHz | -45 to 45 deg | -8.0 deg | ss_cold | extracted | met |
 | -3 dB bandwidth | 5 MHz | 7.90 MHz | ss_cold | extracted | met |
-| -3 dB bandwidth of the assembled channel (own row) | 5 MHz | 7.90 MHz | ss_cold | extracted layout of the whole channel | met |
 | settling 1 us after a code change, through the register | 0.1 dB | 6.4e-6 dB | ss_cold | extracted | met |
-| static steps through the register | 1.6 to 2.4 dB | 1.812 dB (highest 1.982 dB) | ss_cold | extracted | met |
-| phase margin, differential loop, every code | 55 deg | 79.6 deg | ff_hot, code 0 | probe copy, extracted op-amp and CMFB cell | met |
-| phase margin, CMFB loop | 55 deg | 76.2 deg | ss_cold | probe copy, extracted op-amp and CMFB cell | met |
-| phase margin, first-stage common-mode loop | 55 deg | 85.9 deg | ff_hot | probe copy of the op-amp's schematic | met |
-| closed-loop peaking at code 0 (own row, core alone) | 0.8 dB | 0 dB | every corner | extracted core | met |
+| phase margin, differential, CMFB and first-stage loops | 55 deg | 76.2 deg | ss_cold, CMFB loop | probe copies with the extracted op-amp and CMFB cell | met |
 | start-up time, 10 us ramp | 20 us | 9.50 us | ss_cold | extracted | met |
-| bias current after start-up | 5 uA | 6.49 uA | ss_cold | extracted | met |
-| output common mode less vcm after start-up | -20 to 20 mV | 1.31 mV | ff_hot | extracted | met |
 | power, register excluded | 8 mW at tt | 2.19 mW | tt | extracted | met |
-| supply rejection at 1 MHz, codes 0 and 10, 30 samples at tt | 40 dB | 45.8 dB | sample 20 | extracted | met |
-| supply to output common mode at 1 MHz | 0 dB | -24.7 dB | ss_cold | extracted | met |
+| supply rejection at 1 MHz, codes 0 and 10, 30 samples at each corner | 40 dB | 41.4 dB | ss_cold, code 0 | extracted | met |
+| model against transistors, every code | 0.3 dB | 0.048 dB | ss_cold, code 0 | model and extracted | met |
 | output offset, 3 sigma, 30 samples at tt (stretch) | 50 mV | 45.5 mV | tt | extracted | met |
-| image rejection of two channels, codes 0 and 10, 30 pairs at tt (stretch) | 30 dB | 31.96 dB | tt, pair 14, code 0 | extracted | met |
+| image rejection of two channels, 30 pairs at tt (stretch) | 30 dB | 31.96 dB | tt, pair 14, code 0 | extracted | met |
 
-Full-scale gain spreads with mobility from 7.01 dB at ff_hot to 16.02 dB at
-ss_cold (same run, gain bench, first mismatch sample of each corner), and
-power from 1.22 mW at ss_cold to 3.68 mW at ff_hot. The planted fault
-diff_quad_cross (Mb's gates on g1, the net of Md, in the drawn quad and its
-schematic alike) was caught by the full-scale row at 6.35 dB. The drawn core
-and its cells alone (signoff/vga_diff_core.toml: 521.9 x 132.8 um, 4.34 pF
-of extracted wiring) and the assembled channel (signoff/vga_diff_channel.toml:
-837.0 x 175.4 um, 0.147 mm2, 5.65 pF of extracted wiring, bandwidth at code
-10 from 7.90 MHz at ss_cold to 24.85 MHz at ff_hot) passed DRC in the kit's
-KLayout deck and Magic's rules, LVS and their rows in the same run.
+doc/datasheet.md, section 15, gives every figure of the differential
+channel at every corner with its source and run, and its head sets the two
+channels side by side. The planted fault diff_quad_cross (Mb's gates on
+g1, the net of Md, in the drawn quad and its schematic alike) is caught by
+the full-scale row, and diff_r_units (xb's R drawn with four units and xa's
+with three, 1.15 dB above the model at tt) by the model row. The drawn core and its cells
+alone (signoff/vga_diff_core.toml: 521.9 x 132.8 um) and the assembled
+channel (signoff/vga_diff_channel.toml: 837.0 x 175.4 um, 0.147 mm2,
+bandwidth at code 10 on its own extraction from 7.90 MHz at ss_cold) passed
+DRC in the kit's KLayout deck and Magic's rules, LVS and their rows.
 
 A pair of differential channels allows at least 30.7 dB of image rejection
 over 30 pairs at every corner (ss_cold), against 19.2 dB for the
-single-ended channel (ff_hot), both at code 0 (`signoff sim CONFIG iq
---corner C --samples 30` on both configurations, commit c9a815e, extracted,
-doc/design_notes.md section 16.5). The quad subtracts at its virtual grounds with fingers of 6.25/5, so
-its offset on Vc is a third of the single-ended pair's, and its one op-amp
-carries only the difference current. Figures at the crossings are in
-doc/design_notes.md, sections 15.3 and 16.6. The channel has no model yet,
-and the datasheet gives only its image rejection (section 13).
+single-ended channel (ff_hot), both at code 0 (run iq of the datasheet,
+commit c9a815e, extracted). The quad subtracts at its virtual grounds with
+fingers of 6.25/5, so its offset on Vc is a third of the single-ended
+pair's, and its one op-amp carries only the difference current. Neither
+channel takes a much larger input at code 0 than at full gain: THD reaches
+1 % at about 0.2 V peak differential at every code (datasheet section 14).
 
 ## 4 Use
 
@@ -360,17 +328,22 @@ differential channel's alone):
 
     make crossings
 
-The datasheet's sweeps, outside CI. `make sweep` runs the model over every
-code from -40 to 85 C and writes doc/gain_vs_code.png, and `make nf` writes
-the noise figure against gain, doc/nf_vs_gain.png. Both need matplotlib in
-PYTHON. `make zin`, `make iip3`, `make psrr` and `make power` run the
-characterisation benches of benches/datasheet.toml at every corner (power
-also at the crossings) and print their tables:
+The datasheet's characterisation, outside CI, each target for both
+channels. `make sweep` runs the models over every code from -40 to 85 C and
+writes doc/gain_vs_code.png, and `make nf` writes the noise figure against
+gain, doc/nf_vs_gain.png. Both need matplotlib in PYTHON. `make zin`,
+`make iip3`, `make psrr` and `make power` run the characterisation benches
+of benches/datasheet.toml and benches/diff_datasheet.toml at every corner
+(power also at the crossings, the differential supply rejection over 30
+samples) and print their tables, and `make range` gives THD against input
+level at codes 0, 5 and 10 with the level at 1 % THD, and writes
+doc/thd_vs_level.png. `DATASHEET_CHANNELS=diff` limits zin, iip3, psrr and
+power to one channel.
 
-    make sweep nf zin iip3 psrr power
+    make sweep nf zin iip3 psrr power range
 
-`make delta` breaks the first gain step's mismatch into its terms with the
-model, from the blocks alone over 30 samples at each corner.
+`make delta` breaks the first gain step's mismatch into its terms with each
+channel's model, from the blocks alone over 30 samples at each corner.
 
 ## 5 Layout of the project
 
@@ -380,9 +353,9 @@ model, from the blocks alone over 30 samples at each corner.
 | layout/ | klayout.db scripts of the drawn blocks, the assembled channels and their pictures |
 | rtl/, tb/ | the gain register and its self-checking testbench |
 | benches/ | ngspice decks of every bench, benches/diff/ for the differential channel, and benches/blocks/ for block design |
-| embvga/ | the model and its command bench, and the measurements run after the benches (THD, gain, noise shares, intercept) |
+| embvga/ | the models of both channels and their command benches, and the measurements run after the benches (THD, THD against level, gain, noise shares, intercept) |
 | scripts/ | synthesis, netlist writer, the settle and stability deck generators, the typical runner and the datasheet's tables and plots |
 | flow/ | the register's OpenROAD flow on sky130hd |
 | signoff/ | the sign-off configurations of both channels and of each drawn block, the locked limits and the pending list |
 | tests/ | measurement tests, planted faults |
-| doc/ | datasheet, design review, design notes, and the pictures of the core and both channels (make picture), the gain sweep (make sweep) and the noise figure (make nf) |
+| doc/ | datasheet, design review, design notes, and the pictures of the core and both channels (make picture), the gain sweep (make sweep), the noise figure (make nf) and THD against input level (make range) |

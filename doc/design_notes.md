@@ -1375,3 +1375,148 @@ netlists of b81db48 with only the zero resistors lengthened read 2.2175 dB
 at most, the same to the last digit as before the change, so the move comes
 from the re-extraction, whose new device numbering gives each fixed-seed
 sample other draws, and not from the compensation.
+
+## 17 The differential channel modelled, and both channels characterised drawn
+
+The differential channel gets the model, the characterisation targets and
+the datasheet section that the single-ended channel has, and every target of
+both channels runs with every block drawn and extracted (RV10 of
+doc/design_review.rst). The runs and their commits are listed in
+doc/datasheet.md, section 1.
+
+### 17.1 Characterisation with every block drawn
+
+`make zin`, `iip3`, `psrr`, `power` and `delta`, and the model bench at the
+four corners, ran again on the single-ended channel with A3, A4, the tap
+string and the bias extracted beside the core (commit d33311e). The table
+sets the main figures beside the earlier runs, which had the core alone
+drawn and the op-amp's zero resistors at 1 kohm.
+
+| figure | earlier run | every block drawn |
+|---|---|---|
+| \|Zin\| and gain at the pin, 100 kHz, every code and corner | as now | the same to 0.01 dB and 1 ohm |
+| IIP3 at 50 mV per tone, code 10 | -4.8 to -4.0 dBV | -4.8 to -4.1 dBV |
+| PSRR at 1 MHz, code 10 / code 0, tt | 42.5 / 20.1 dB | 42.0 / 19.6 dB |
+| power, ff_hot / ss_hot_reslow | 11.34 / 8.06 mW | 11.37 / 8.04 mW |
+| A1's GBW in its placement, tt | 63 MHz | 59 MHz |
+| model's worst gain error over the corners | 0.048 dB | 0.048 dB |
+| first step, sigma of the op-amps' term / of the total, tt | 0.38 / 0.98 mV | 0.47 / 0.87 mV |
+| first step, least margin to the window, ff_hot | 1.50 mV | 0.71 mV |
+
+Extraction adds capacitance alone, so every figure at 100 kHz or DC reads
+as before, and the figures at 1 MHz move by a few tenths of a dB. A1's GBW
+fell with the zero resistors of RV9. The step budget moved most: the
+extracted op-amp, string and bias give every fixed-seed sample other
+draws, and the op-amps' term grew while it now partly cancels the pair's in
+the same samples. The least margin, 0.71 mV at ff_hot, belongs to one
+sample against the window's low edge. The gain bench's steps over the same
+seeds stay within 1.85 to 2.26 dB.
+
+**Failure: make delta stopped at once on a fresh build tree.** The target
+removed build/delta/CORNER and then wrote each corner's log into
+build/delta/, which a clean build does not hold, so the shell failed before
+signoff ran. The target now makes build/delta and build/delta_diff first.
+
+### 17.2 Input range
+
+`make range` steps the input level at codes 0, 5 and 10 with one transient
+a level (benches/thd_level.sp and benches/diff/thd_level.sp) and
+interpolates the level at 1 % THD. The plan expected the differential
+channel to take about 0.5 V peak differential at code 0, where the quad's
+devices leave triode. It takes 196 mV at tt and 162 to 189 mV at the other
+corners. Mobility degradation leaves an odd residual of about
+theta |vid|/4 in each device's current, which the quad's subtraction does
+not cancel, and that alone reaches 1 % near 0.2 V. It scales with the
+signal current as the wanted term does, so it is the same at every code,
+and lowering the gain buys no input range in either channel. The
+single-ended channel's THD rises steeply near 240 mV, once 2v nears M2's
+overdrive, and reaches 70 to 90 % at 280 mV. Its 1 % level is 171 mV at tt,
+code 0. No row of the specification bounds the input range, and the
+datasheet gives it in section 14.
+
+### 17.3 Model of the differential channel
+
+The differential section of embvga/model.py follows DR12. Each quad device
+gets its own K', Vt and theta, fitted to one device alone (the kit's
+device with the quad's eight 6.25/5 fingers) over the gate voltages of the
+string, and the model solves the nodes inp, inn, xa and xb with R and Cf on
+each side and outp - outn = A (xa - xb), the CMFB holding the common mode.
+A is the op-amp's differential open-loop gain, read from vga_fdopamp with
+vga_cmfb and the bias, open loop with its DC closed through a large
+resistor and loaded as in the channel. The gain row met 0.3 dB at every
+corner at the first run, at 0.012 to 0.048 dB, always worst at code 0 and
+falling with code, as an offset of about 0.1 mV on Vc gives.
+
+**Failure: the op-amp's block run latched.** The first run at ss_hot read
+a 21.8 dB error. The block deck fed the outputs back into the inputs'
+common mode, which switched the input pair off (A0 of 1.3). The deck now
+holds the input common mode at vcm and fails when the output common mode
+is more than 50 mV from vcm.
+
+The quad device was first taken from the vga_quad schematic. With that
+cell in the bench's cell list signoff labelled the row as met on the
+schematic, because vga_quad is a schematic leaf of the configuration. The
+bench now draws the same device from the kit alone, and the figures are
+identical both ways.
+
+The mismatch terms come from one block run of 128 device copies and 128 R
+sides at seed 7 with the kit's mismatch switched on. It gives sigma(Vt) =
+0.30 mV for one device, against the 0.345 mV that the plan expected from
+5.456 mV um over W L = 250 um2. The header that signoff writes takes the
+kit's combined continuous models, whose nfet_01v8_lvt draws its Vt
+mismatch as 5.456 mV um over sqrt(W L mult) in every bin, and the 0.30 mV
+is the spread of the conductance at the quad's overdrive, which mobility
+also moves. The model's sigma of the gain match of two channels, 0.153 dB
+at code 0, tt, lies beside the iq bench's 0.165 dB over 30 pairs (run CI3).
+At code 10 it gives 0.017 dB against the bench's 0.034 dB: there the quad's
+offset is small against Vc, and the mismatch of the op-amp's loop and of
+the Cf and R ratios, which the model leaves out, is as large.
+
+The op-amp's en is 5.2 nV/rtHz differential at tt, where the plan budgeted
+2.5 nV/rtHz, so the op-amp's share is 19.6 nV/rtHz of the 23.8 nV/rtHz
+total, not 9.5. The model and the channel's .noise agree (23.8 against
+23.5 nV/rtHz), and the channel meets its noise rows with 22 % margin at tt
+and 10 % at ff_hot.
+
+**Failure: the model's distortion read 2.6 times the channel's at
+ss_cold.** The first cut gave HD3 of 1.12 % at ss_cold, code 10, against
+the channel's 0.42 %, and agreed at the other corners only because two
+errors cancelled. It used the op-amp's small-signal gain at each output
+level as the gain over the whole swing, which overstated the op-amp's own
+HD3 about five times (a linear transimpedance stage around the op-amp and
+CMFB alone gave 0.21 % at ss_cold). Its quad residual, from Triode.current
+with eta and abulk fitted to the whole current, was too small (0.064 %
+against 0.18 % from the quad device's own large-signal run). And the
+quad's square-law current moves the op-amp's input common mode at 2 MHz,
+where the op-amp's gain at ff_hot depends on it (A0 of 77, 85 and 93 at
+-10, 0 and +10 mV). The model now fits a cubic term and its slope to each
+device's large-signal run, builds the op-amp's input error from its gain
+against output level and input common mode, and solves the loop harmonic
+by harmonic. Its HD3 reads 0.426 % against 0.424 % at ss_cold and within
+5 % of the channel at the other corners, with the gain row unchanged.
+
+| attempt | HD3 at ss_cold, model / channel (%) | HD3 at tt, model / channel (%) |
+|---|---|---|
+| first cut | 1.121 / 0.424 | 0.219 / 0.212 |
+| op-amp error from its gain against level, eta and abulk fitted to the odd part | 0.645 / 0.424 | 0.254 / 0.212 |
+| as above, virtual grounds' common mode held | 0.383 / 0.424 | 0.191 / 0.212 |
+| cubic term fitted with eta and abulk, input common-mode slope of the op-amp | 0.426 / 0.424 | 0.222 / 0.212 |
+
+### 17.4 Planted fault diff_r_units
+
+tests/faults/diff_r_units.patch joins the R row's east dummy into xb's
+feedback resistor as a fourth series unit, in layout/vga_quad.py and
+spice/vga_quad.spice alike, so that LVS of the core still matches. The
+model takes three units a side from the kit's resistor, and the channel's
+gain rises by 1.14 dB at every code, still inside the full-scale row. In a
+copy with the patch applied and the core rebuilt (`make rtl layout
+netlists`, `signoff sim signoff/embvga_diff.toml model --corner tt`), the
+model row read 1.15 dB at tt against its 0.3 dB, while DRC and LVS of the
+core and of the assembled channel still passed.
+
+### 17.5 Supply rejection at every corner
+
+The psrr row of signoff/embvga_diff.toml read its 30 samples at tt alone.
+`make psrr` over 30 samples at every corner found the worst sample at
+ss_cold, 41.4 dB at code 0, against 45.8 dB at tt. The row now names all
+four corners, at about 80 CPU seconds more in CI.
