@@ -158,12 +158,8 @@ def fit_triode(vgs, conductance):
     return device, worst
 
 
-def fit_drive(devices, gates, drive, currents):
-    """eta and abulk, shared by the devices, from their currents under the balanced drive.
-
-    drive is v, with drains at vcm + v and sources at vcm - v, and currents
-    holds one array a device, each at its own gate voltage.
-    """
+def _drive_sweep(devices, gates, drive, currents):
+    """The drive and current sweeps as arrays, checked, with the largest current."""
     drive = np.asarray(drive, dtype=float)
     currents = [np.asarray(current, dtype=float) for current in currents]
     if drive.ndim != 1 or drive.size < 9 or np.any(np.diff(drive) <= 0):
@@ -173,6 +169,16 @@ def fit_drive(devices, gates, drive, currents):
     if any(current.shape != drive.shape or not np.all(np.isfinite(current)) for current in currents):
         raise ModelError("a current sweep does not match the drive or is not finite")
     scale = max(np.max(np.abs(current)) for current in currents)
+    return drive, currents, scale
+
+
+def fit_drive(devices, gates, drive, currents):
+    """eta and abulk, shared by the devices, from their currents under the balanced drive.
+
+    drive is v, with drains at vcm + v and sources at vcm - v, and currents
+    holds one array a device, each at its own gate voltage.
+    """
+    drive, currents, scale = _drive_sweep(devices, gates, drive, currents)
 
     def residual(parameters):
         eta, abulk = parameters
@@ -621,15 +627,7 @@ def fit_quad_drive(devices, gates, drive, currents):
     the quad sees its virtual ground, and currents holds one array a device
     at its own gate voltage.
     """
-    drive = np.asarray(drive, dtype=float)
-    currents = [np.asarray(current, dtype=float) for current in currents]
-    if drive.ndim != 1 or drive.size < 9 or np.any(np.diff(drive) <= 0):
-        raise ModelError("the drive sweep needs at least nine rising points")
-    if len(devices) != len(gates) or len(devices) != len(currents):
-        raise ModelError("one gate voltage and one current sweep a device")
-    if any(current.shape != drive.shape or not np.all(np.isfinite(current)) for current in currents):
-        raise ModelError("a current sweep does not match the drive or is not finite")
-    scale = max(np.max(np.abs(current)) for current in currents)
+    drive, currents, scale = _drive_sweep(devices, gates, drive, currents)
 
     # The quad cancels the even part between its pins, so HD3 rests on the
     # odd part alone, which is a tenth of the even part and which eta and
