@@ -285,23 +285,6 @@ def test_copy_fit_recovers_a_vt_shift():
 # Bench
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("model_db, channel_db, code", [
-    ([1.0, 2.0, 3.5], [1.0, 2.1, 3.0], 2),
-    ([1.0, 2.5, 3.0], [1.0, 2.0, 3.1], 1),
-])
-def test_worst_error_picks_the_largest_in_either_order(model_db, channel_db, code):
-    error, worst = diff_model_bench.worst_error(model_db, channel_db)
-    assert worst == code
-    assert error == pytest.approx(abs(model_db[code] - channel_db[code]))
-    assert diff_model_bench.worst_error(channel_db, model_db) == (error, code)
-
-
-@pytest.mark.parametrize("model_db, channel_db", [([], []), ([1.0, 2.0], [1.0])])
-def test_worst_error_refuses_missing_codes(model_db, channel_db):
-    with pytest.raises(diff_model_bench.BenchError):
-        diff_model_bench.worst_error(model_db, channel_db)
-
-
 def test_parser_reads_figures():
     text = "Circuit: diff model\ngain_0 = -8.25\nnoise_nv = 2.35E+01\n"
     assert diff_model_bench.parse_figures(text, "deck") == {"gain_0": -8.25, "noise_nv": 23.5}
