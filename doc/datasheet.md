@@ -270,22 +270,19 @@ input impedance falls as the gain rises. The table below gives |Zin| at
 100 kHz and the gain from an ideal 50 ohm source beside the gain at the pin
 (run zin, extracted). The phase of Zin stays within 3 deg up to 1 MHz.
 
-| code | \|Zin\| tt (ohm) | \|Zin\| ss_cold (ohm) | \|Zin\| ss_hot (ohm) | \|Zin\| ff_hot (ohm) | gain at the pins, tt (dB) | gain from 50 ohm, tt (dB) |
+| code | \|Zin\| tt (ohm) | \|Zin\| ss_cold (ohm) | \|Zin\| ss_hot (ohm) | \|Zin\| ff_hot (ohm) | gain at the pin, tt (dB) | gain from 50 ohm, tt (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 1087 | 930 | 1378 | 1206 | -8.12 | -8.88 |
-| 1 | 1077 | 918 | 1365 | 1196 | -6.13 | -6.90 |
-| 2 | 1064 | 903 | 1350 | 1184 | -4.15 | -4.93 |
-| 3 | 1048 | 886 | 1332 | 1170 | -2.17 | -2.96 |
-| 4 | 1028 | 864 | 1309 | 1152 | -0.18 | -0.99 |
-| 5 | 1005 | 839 | 1282 | 1131 | 1.78 | 0.96 |
-| 6 | 978 | 810 | 1250 | 1105 | 3.74 | 2.89 |
-| 7 | 945 | 776 | 1212 | 1075 | 5.71 | 4.83 |
-| 8 | 908 | 738 | 1168 | 1040 | 7.65 | 6.74 |
-| 9 | 865 | 695 | 1118 | 1000 | 9.58 | 8.63 |
-| 10 | 818 | 649 | 1061 | 954 | 11.49 | 10.49 |
-
-From the two 50 ohm sources the gain reads 0.8 dB (code 0) to 1.0 dB
-(code 10) below the gain at the pins at tt, and 0.9 to 1.2 dB at ss_cold.
+| 0 | 427 | 384 | 532 | 448 | -8.32 | -9.28 |
+| 1 | 423 | 380 | 528 | 445 | -6.31 | -7.28 |
+| 2 | 419 | 375 | 524 | 442 | -4.32 | -5.30 |
+| 3 | 414 | 369 | 518 | 438 | -2.32 | -3.31 |
+| 4 | 408 | 361 | 511 | 433 | -0.32 | -1.33 |
+| 5 | 401 | 352 | 503 | 427 | 1.66 | 0.64 |
+| 6 | 392 | 342 | 493 | 419 | 3.63 | 2.58 |
+| 7 | 381 | 329 | 481 | 410 | 5.62 | 4.54 |
+| 8 | 369 | 315 | 466 | 400 | 7.58 | 6.47 |
+| 9 | 354 | 299 | 450 | 387 | 9.53 | 8.39 |
+| 10 | 338 | 281 | 431 | 373 | 11.47 | 10.27 |
 
 From 50 ohm the gain reads 1.0 dB (code 0) to 1.2 dB (code 10) below the gain at the pin at tt, and 1.1 to 1.4 dB at ss_cold.
 
@@ -693,10 +690,20 @@ conduct more. Its phase stays within 0.6 deg at 1 MHz.
 
 | code | \|Zin\| tt (ohm) | \|Zin\| ss_cold (ohm) | \|Zin\| ss_hot (ohm) | \|Zin\| ff_hot (ohm) | gain at the pins, tt (dB) | gain from 50 ohm, tt (dB) |
 |---|---|---|---|---|---|---|
-| 0 | 1087 | 930 | 1378 | 1206 | -8.12 | 3138.87 |
-| 1 | 1077 | 918 | 1365 | 1196 | -6.13 | 3402.91 |
-| 2 | 1064 | 903 | 1350 | 1184 | -4.15 | 3718.72 |
-| 3 | 1048 | 886 | 1332 | 1170 | -2.17 | 2830.14 |
+| 0 | 1087 | 930 | 1378 | 1206 | -8.12 | -8.88 |
+| 1 | 1077 | 918 | 1365 | 1196 | -6.13 | -6.90 |
+| 2 | 1064 | 903 | 1350 | 1184 | -4.15 | -4.93 |
+| 3 | 1048 | 886 | 1332 | 1170 | -2.17 | -2.96 |
+| 4 | 1028 | 864 | 1309 | 1152 | -0.18 | -0.99 |
+| 5 | 1005 | 839 | 1282 | 1131 | 1.78 | 0.96 |
+| 6 | 978 | 810 | 1250 | 1105 | 3.74 | 2.89 |
+| 7 | 945 | 776 | 1212 | 1075 | 5.71 | 4.83 |
+| 8 | 908 | 738 | 1168 | 1040 | 7.65 | 6.74 |
+| 9 | 865 | 695 | 1118 | 1000 | 9.58 | 8.63 |
+| 10 | 818 | 649 | 1061 | 954 | 11.49 | 10.49 |
+
+From the two 50 ohm sources the gain reads 0.8 dB (code 0) to 1.0 dB
+(code 10) below the gain at the pins at tt, and 0.9 to 1.2 dB at ss_cold.
 
 At code 10 the common-mode input impedance, both pins driven together, is
 2.8 to 3.7 kohm at 100 kHz over the corners, and the gain from the input
